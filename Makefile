@@ -1,0 +1,41 @@
+PYTHON ?= python3
+CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
+
+.PHONY: all setup pytest signoff test demo noise clean
+
+all: build/sar_trim.vvp
+
+build/sar_trim.vvp: rtl/sar_trim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# PYTHON PACKAGES
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test,plot]"
+	@touch $@
+
+# TESTS AS CI RUNS THEM
+pytest: setup all
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup all
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: pytest signoff
+
+# CHANNEL AT TT: POWER-UP, SEARCH, SWEEP AT 4 GHZ
+demo: setup all
+	$(PYTHON) -m lundet.demo
+
+# DETECTOR-PATH NOISE, 10 US AVERAGE
+noise: setup
+	@for corner in tt slow_hot; do signoff sim signoff/lundet.toml noise --corner $$corner || exit 1; done
+
+clean:
+	rm -rf build

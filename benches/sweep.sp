@@ -1,0 +1,85 @@
+lundet sweep: output against power, -40 to -8 dBm in 4 dB steps at 4 GHz
+.include cells/rfcore.spice
+.include cells/channel.spice
+
+* STAIRCASE
+* from the RF-off operating point, nine levels of 120 ns, each ramped in over 5 ns; each reading
+* is the mean of its level's last 20 ns (80 carrier cycles)
+.param f_rf = 4e9
+.param t_start = 10n
+.param t_level = 120n
+.param t_ramp = 5n
+.param t_stop = {t_start + 9*t_level}
+.csparam t_end = {t_stop}
+.csparam t_first = {t_start}
+.csparam t_width = {t_level}
+
+VDD vdd 0 {vdd}
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+CLOAD vout 0 2p
+
+* CODE AND STROBE HELD
+VC5 c5 0 {vdd}
+VC4 c4 0 0
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VSTROBE strobe 0 0
+
+* RF SOURCE
+* 50 ohm source; the envelope is the EMF's peak, twice the incident wave
+.param e40 = {2*sqrt(0.1*10**(-40/10))}
+.param e36 = {2*sqrt(0.1*10**(-36/10))}
+.param e32 = {2*sqrt(0.1*10**(-32/10))}
+.param e28 = {2*sqrt(0.1*10**(-28/10))}
+.param e24 = {2*sqrt(0.1*10**(-24/10))}
+.param e20 = {2*sqrt(0.1*10**(-20/10))}
+.param e16 = {2*sqrt(0.1*10**(-16/10))}
+.param e12 = {2*sqrt(0.1*10**(-12/10))}
+.param e08 = {2*sqrt(0.1*10**(-8/10))}
+VENV env 0 PWL(0 0 {t_start} 0
++ {t_start + t_ramp} {e40} {t_start + 1*t_level} {e40}
++ {t_start + 1*t_level + t_ramp} {e36} {t_start + 2*t_level} {e36}
++ {t_start + 2*t_level + t_ramp} {e32} {t_start + 3*t_level} {e32}
++ {t_start + 3*t_level + t_ramp} {e28} {t_start + 4*t_level} {e28}
++ {t_start + 4*t_level + t_ramp} {e24} {t_start + 5*t_level} {e24}
++ {t_start + 5*t_level + t_ramp} {e20} {t_start + 6*t_level} {e20}
++ {t_start + 6*t_level + t_ramp} {e16} {t_start + 7*t_level} {e16}
++ {t_start + 7*t_level + t_ramp} {e12} {t_start + 8*t_level} {e12}
++ {t_start + 8*t_level + t_ramp} {e08})
+BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
+RSRC emf rfin 50
+
+.control
+* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
+* run does, where free steps at the default accuracy read it 18% high.
+save v(vout)
+tran 6p $&t_end
+
+* one reading a level, and the least step between neighbours
+set previous = none
+set least = 1e9
+set levels = 0
+foreach level -40 -36 -32 -28 -24 -20 -16 -12 -8
+  let read_to = t_first + ($levels + 1)*t_width
+  let read_from = read_to - 20e-9
+  meas tran vout_level avg v(vout) from=$&read_from to=$&read_to
+  echo "level $level dBm: vout $&vout_level V"
+  if $levels > 0
+    let step = 1000*(vout_level - $previous)
+    if step < $least
+      set least = "$&step"
+    end
+  end
+  let counted = $levels + 1
+  set levels = "$&counted"
+  set previous = "$&vout_level"
+end
+
+* a level that was not read leaves no figure
+if $levels = 9
+  echo "min_step_mv = $least"
+end
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed three times before design work, each time by reviewers who had no part in it
+and were given only the specification and the plan. The first review found R1 to R9. A second
+reading of the plan found S1 to S4, and the plan was changed to fix them. The changed plan was then
+reviewed once more, which found N1 to N5. Each finding below was worked as a concrete case, and the
+plan carries its fix unless the table says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - R1
+     - At fast the tap falls to 0.43 and the tails' Vov grows to 0.33 V, so the rise at -20 dBm is 9
+       to 10 mV against the 12 mV row.
+     - serious
+     - tap x CS gain >= 1.47 at the worst corner, pair Vov held at 0.18 to 0.22 V, G counted as
+       Rf/(Rin + 1/(2gm)).
+     - ``rise`` row at four corners; the bench prints the pair's Vov (``rise.vov_v``).
+   * - R2
+     - Tails of 6 um2 add 34 to 45 mV of offset sigma at VOUT, so the +-80 mV trim saturates in about
+       one seed of ten.
+     - serious
+     - Tails of at least 100 um2 each, every term in the sigma budget.
+     - ``trim`` bench, ten seeds at four corners, printing the untrimmed offset and the final code.
+   * - R3
+     - A 25 MHz slow-corner GBW with a noise gain of 13 gives 325 ns to 2%, before Rg x Cc and
+       Cs/(2gm).
+     - serious
+     - GBW >= 65 MHz at the slow corners, Rg x Cc <= 10 ns, Cs/(2gm) <= 5 ns, eight settle cycles a
+       bit.
+     - ``settle`` row at both slow corners; ``trim`` bench.
+   * - R4
+     - A bias stuck at zero, or settled with its start-up injector on, read as started.
+     - serious
+     - Judge the bias against an independent operating point (+-20%) and read the start-up branch's
+       current (< 1%); print the whole span when either fails.
+     - ``startup`` row at four corners and the planted fault ``startup_slip``.
+   * - R5
+     - Pair and tail flicker give a 10 us average a sigma of 0.55 mV from 1 Hz, 18% of the -26 dBm
+       signal at the worst corner.
+     - serious
+     - Large tails, more delta at -26 dBm, pair sized for flicker, ``.noise`` before sizing is frozen.
+     - ``make noise`` (recorded in the design notes); the model's rows, not built yet.
+   * - R6
+     - StrongARM kickback of about 20 fC lands on 2 pF at VOUT and on the decoupled VCM, leaving a
+       one-signed error of several mV after trim.
+     - serious
+     - Equal series R and shunt C at both comparator inputs.
+     - ``trim`` bench with the real comparator, op-amp and VCM.
+   * - R7
+     - A nine-level 4 GHz sweep and model checks at every corner cost several CPU hours.
+     - serious
+     - Short RF-on segments, separate short runs, no run over 10 minutes, faults on short benches,
+       wall time printed.
+     - Wall time printed by ``.ci/run``.
+   * - R8
+     - With R3 = R1 = 100 ohm the sizing drives C to 0.5 pF and L to 9 to 10 nH, and S11 reaches
+       -9.9 dB at 6 GHz; Li's printed 0.894 nH does not satisfy his equation 3.4.
+     - serious
+     - R3 >= 200 ohm, rejection of a network above -15 dB at +-10% passives, known answers from the
+       equations.
+     - ``tests/test_tcoil.py`` (known answers and the ``.ac`` comparison); ``s11`` row at four
+       corners.
+   * - R9
+     - The CS stage at 1.2 mA takes 1.44 mW, and the tap at 1 GHz is only 0.17 to 0.35.
+     - minor
+     - Power budget recounted; the tap is made flat over the band by S1.
+     - ``power`` row; ``tap_min`` and ``tap_max`` rows.
+   * - S1
+     - With R3 = 200 ohm and 100 fF of gate capacitance the tap is 0.50 at 4 GHz and 0.20 at 1 GHz,
+       so the rise at -26 dBm and 1 GHz is about 0.6 mV, and every power row, run at 4 GHz, passes.
+     - serious
+     - R3 of a few kilohm, so the tap is the capacitive divider 2C/(2C + C_A), held at 0.42 to 0.58
+       from 1 to 6 GHz; the model reports cal_error as the worst of 1, 4 and 6 GHz.
+     - ``tap_min`` and ``tap_max`` rows at four corners; ``lundet/tcoil.py`` checks the tap over the
+       band.
+   * - S2
+     - The settle record ended at 300 ns, so a 200 ns time constant (782 ns to 2%) read 286 ns.
+     - serious
+     - The ``settle`` bench runs 1 us after the step and takes the final value from its last 100 ns.
+     - ``settle`` row at both slow corners.
+   * - S3
+     - cal_error counted one 10 us reading with flicker from 1 kHz; the difference from the -24 dBm
+       reading is sqrt(2) noisier, 11.4% of the -26 dBm rise, and flicker below 1 kHz was dropped.
+     - serious
+     - cal_error integrates flicker from 1 Hz and passes both calibration readings' noise through the
+       calibration formula.
+     - The model's ``cal_error`` row, not built yet; ``make noise`` prints both figures.
+   * - S4
+     - At slow (1.08 V, -10 C) with tap 0.58, gain 4.4 and Vov 0.18 V, -10 dBm asks VOUT for 1.01 V
+       against 0.93 V, and the clipped reading is 0.7 dB low.
+     - serious
+     - VCM = VDD/3, tap x CS gain at most 2.5, and VOUT at -10 dBm checked under VDD - 0.15 V at every
+       corner on transistors.
+     - ``headroom`` row at four corners (``power`` bench, 1 and 4 GHz).

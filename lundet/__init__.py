@@ -1,0 +1,1 @@
+"""lundet: RF power-detector channel, design scripts."""

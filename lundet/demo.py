@@ -1,0 +1,108 @@
+"""The channel at tt: power-up, offset search, then a power sweep at 4 GHz, as a table and a curve."""
+
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+CONFIG = "signoff/lundet.toml"
+RUNS = Path("build/signoff")
+LEVEL = re.compile(r"^level (-?\d+(?:\.\d+)?) dBm: vout (\S+) V$")
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class DemoError(Exception):
+    """Raised when a run left no usable record."""
+
+
+def run_bench(bench):
+    """One bench at tt through signoff; returns the text of its ngspice log."""
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt"],
+                            capture_output=True, text=True)
+    log = RUNS / f"lundet.sim.{bench}" / "spec" / bench / "tt" / "run.log"
+    if result.returncode != 0 or not log.is_file():
+        raise DemoError(f"{bench}: signoff sim failed\n{result.stdout}{result.stderr}")
+    return log.read_text()
+
+
+def sweep_levels(log):
+    """(dBm, VOUT) pairs printed by the sweep bench, in the order run."""
+    levels = []
+    for line in log.splitlines():
+        match = LEVEL.match(line.strip())
+        if match:
+            try:
+                levels.append((float(match.group(1)), float(match.group(2))))
+            except ValueError:
+                raise DemoError(f"unreadable sweep line {line!r}") from None
+    if len(levels) < 2:
+        raise DemoError("the sweep log holds fewer than two levels")
+    return levels
+
+
+def figures(log):
+    """Every 'name = number' line of a log; the last value of a name wins."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def plot(levels, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = [level for level, _ in levels]
+    rise = [1000 * (vout - levels[0][1]) for _, vout in levels]
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    axes.semilogy(power, [max(value, 1e-3) for value in rise], "o-")
+    axes.set_xlabel("input power at 4 GHz (dBm)")
+    axes.set_ylabel(f"VOUT rise above {power[0]:.0f} dBm (mV)")
+    axes.grid(True, which="both", alpha=0.4)
+    axes.set_title("lundet at tt, schematic")
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        channel_job = pool.submit(run_bench, "channel")
+        sweep_job = pool.submit(run_bench, "sweep")
+        try:
+            channel = figures(channel_job.result())
+            levels = sweep_levels(sweep_job.result())
+        except DemoError as error:
+            print(f"demo: {error}", file=sys.stderr)
+            return 1
+
+    out = Path("build/demo")
+    out.mkdir(parents=True, exist_ok=True)
+    rows = ["| input at 4 GHz (dBm) | VOUT (V) |", "|---|---|"]
+    rows += [f"| {level:.0f} | {vout:.4f} |" for level, vout in levels]
+    table = "\n".join(rows)
+    summary = [
+        "Channel at tt from power-up (schematic, `signoff sim signoff/lundet.toml channel --corner tt`):",
+        f"- offset after the search: {channel.get('offset_mv', float('nan')):.2f} mV",
+        f"- rise at -30, -20, -10 dBm: {channel.get('rise_m30dbm_mv', float('nan')):.2f}, "
+        f"{channel.get('rise_m20dbm_mv', float('nan')):.2f}, {channel.get('rise_m10dbm_mv', float('nan')):.2f} mV",
+        "",
+        "Power sweep at tt (schematic, `signoff sim signoff/lundet.toml sweep --corner tt`):",
+        "",
+        table,
+    ]
+    (out / "table.md").write_text("\n".join(summary) + "\n")
+    plot(levels, out / "sweep_tt.png")
+    print("\n".join(summary))
+    print(f"\nwritten: {out / 'table.md'}, {out / 'sweep_tt.png'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
