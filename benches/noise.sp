@@ -44,6 +44,8 @@ echo "rise_m26dbm_mv = $&signal"
 set rise_26 = "$&signal"
 
 * output noise, then a 10 us boxcar average: |H(f)|^2 = sinc^2(pi f T)
+* the noise analysis saves nothing while the transient's save list stands
+delete all
 noise v(vout) VAC dec 20 1 1g
 setplot noise1
 let f = frequency

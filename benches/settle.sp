@@ -6,7 +6,7 @@ lundet settle: output settling after a step from -40 to -15 dBm at 4 GHz
 .param v_low = {sqrt(2*50*1e-3*10**(-40/10))}
 .param v_high = {sqrt(2*50*1e-3*10**(-15/10))}
 .param t_step = 150n
-.param t_stop = 1150n
+.param t_stop = 850n
 .csparam t_end = {t_stop}
 .csparam t_jump = {t_step}
 .csparam t_before = {t_step - 40n}
@@ -37,7 +37,8 @@ RSRC emf rfin 50
 save v(vout)
 tran 6p $&t_end
 
-* final value from the last 100 ns of a 1 us record after the step
+* Final value from the last 100 ns of a 700 ns record after the step, 9 time constants at the
+* 77 ns that 2% in 300 ns allows. A 200 ns time constant still reads about 600 ns here.
 meas tran vout_before avg v(vout) from=$&t_before to=$&t_jump
 meas tran vout_final avg v(vout) from=$&t_final to=$&t_end
 let band = 0.02*abs(vout_final - vout_before)

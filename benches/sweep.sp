@@ -2,14 +2,15 @@ lundet sweep: output against power, -40 to -8 dBm in 4 dB steps at 4 GHz
 .include cells/rfcore.spice
 .include cells/channel.spice
 
-* STAIRCASE
-* from the RF-off operating point, nine levels of 120 ns, each ramped in over 5 ns; each reading
-* is the mean of its level's last 20 ns (80 carrier cycles)
+* STAIRCASES
+* three short runs of three levels each, every run from the RF-off operating point; a level lasts
+* 100 ns and ramps in over 5 ns, and its reading is the mean of its last 20 ns (80 carrier cycles)
 .param f_rf = 4e9
+.param p_first = -40
 .param t_start = 10n
-.param t_level = 120n
+.param t_level = 100n
 .param t_ramp = 5n
-.param t_stop = {t_start + 9*t_level}
+.param t_stop = {t_start + 3*t_level}
 .csparam t_end = {t_stop}
 .csparam t_first = {t_start}
 .csparam t_width = {t_level}
@@ -29,25 +30,13 @@ VSTROBE strobe 0 0
 
 * RF SOURCE
 * 50 ohm source; the envelope is the EMF's peak, twice the incident wave
-.param e40 = {2*sqrt(0.1*10**(-40/10))}
-.param e36 = {2*sqrt(0.1*10**(-36/10))}
-.param e32 = {2*sqrt(0.1*10**(-32/10))}
-.param e28 = {2*sqrt(0.1*10**(-28/10))}
-.param e24 = {2*sqrt(0.1*10**(-24/10))}
-.param e20 = {2*sqrt(0.1*10**(-20/10))}
-.param e16 = {2*sqrt(0.1*10**(-16/10))}
-.param e12 = {2*sqrt(0.1*10**(-12/10))}
-.param e08 = {2*sqrt(0.1*10**(-8/10))}
+.param e1 = {2*sqrt(0.1*10**(p_first/10))}
+.param e2 = {2*sqrt(0.1*10**((p_first + 4)/10))}
+.param e3 = {2*sqrt(0.1*10**((p_first + 8)/10))}
 VENV env 0 PWL(0 0 {t_start} 0
-+ {t_start + t_ramp} {e40} {t_start + 1*t_level} {e40}
-+ {t_start + 1*t_level + t_ramp} {e36} {t_start + 2*t_level} {e36}
-+ {t_start + 2*t_level + t_ramp} {e32} {t_start + 3*t_level} {e32}
-+ {t_start + 3*t_level + t_ramp} {e28} {t_start + 4*t_level} {e28}
-+ {t_start + 4*t_level + t_ramp} {e24} {t_start + 5*t_level} {e24}
-+ {t_start + 5*t_level + t_ramp} {e20} {t_start + 6*t_level} {e20}
-+ {t_start + 6*t_level + t_ramp} {e16} {t_start + 7*t_level} {e16}
-+ {t_start + 7*t_level + t_ramp} {e12} {t_start + 8*t_level} {e12}
-+ {t_start + 8*t_level + t_ramp} {e08})
++ {t_start + t_ramp} {e1} {t_start + 1*t_level} {e1}
++ {t_start + 1*t_level + t_ramp} {e2} {t_start + 2*t_level} {e2}
++ {t_start + 2*t_level + t_ramp} {e3})
 BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
@@ -55,26 +44,31 @@ RSRC emf rfin 50
 * The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
 save v(vout)
-tran 6p $&t_end
 
 * one reading a level, and the least step between neighbours
 set previous = none
 set least = 1e9
 set levels = 0
-foreach level -40 -36 -32 -28 -24 -20 -16 -12 -8
-  let read_to = t_first + ($levels + 1)*t_width
-  let read_from = read_to - 20e-9
-  meas tran vout_level avg v(vout) from=$&read_from to=$&read_to
-  echo "level $level dBm: vout $&vout_level V"
-  if $levels > 0
-    let step = 1000*(vout_level - $previous)
-    if step < $least
-      set least = "$&step"
+foreach first -40 -28 -16
+  alterparam p_first = $first
+  reset
+  tran 6p $&t_end
+  foreach place 1 2 3
+    let level = $first + 4*($place - 1)
+    let read_to = t_first + $place*t_width
+    let read_from = read_to - 20e-9
+    meas tran vout_level avg v(vout) from=$&read_from to=$&read_to
+    echo "level $&level dBm: vout $&vout_level V"
+    if $levels > 0
+      let step = 1000*(vout_level - $previous)
+      if step < $least
+        set least = "$&step"
+      end
     end
+    let counted = $levels + 1
+    set levels = "$&counted"
+    set previous = "$&vout_level"
   end
-  let counted = $levels + 1
-  set levels = "$&counted"
-  set previous = "$&vout_level"
 end
 
 * a level that was not read leaves no figure

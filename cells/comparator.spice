@@ -12,39 +12,50 @@ XCn inn_f VSS cap_cmim w=25.8u l=25.8u
 XMcn clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMcp clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* STRONGARM
+* INTEGRATING INPUT STAGE
+* The input common mode leaves a PMOS pair in saturation only while its drains stay below
+* about 0.8 V, so the drains drive NMOS gates that act near 0.4 V, not a PMOS latch stacked on top.
 XMt tail clkb VDD VDD sg13_lv_pmos w=2u l=0.5u
-XM1 xp inp_f tail VDD sg13_lv_pmos w=40u l=1u ng=8
-XM2 xn inn_f tail VDD sg13_lv_pmos w=40u l=1u ng=8
-XM3 outa outb xp VDD sg13_lv_pmos w=4u l=1u ng=2
-XM4 outb outa xn VDD sg13_lv_pmos w=4u l=1u ng=2
-XM5 outa outb VSS VSS sg13_lv_nmos w=2u l=1u
-XM6 outb outa VSS VSS sg13_lv_nmos w=2u l=1u
-
-* RESET
+XM1 xp inp_f tail VDD sg13_lv_pmos w=64u l=1u ng=8      ; 64 um2 each, sigma(dVt) 0.4 mV
+XM2 xn inn_f tail VDD sg13_lv_pmos w=64u l=1u ng=8
 XMr1 xp clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMr2 xn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMr3 outa clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMr4 outb clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
+
+* LATCH
+XM9 ta xn fa VSS sg13_lv_nmos w=12u l=2u ng=2           ; 24 um2 each behind a gain of about 5
+XM10 tb xp fb VSS sg13_lv_nmos w=12u l=2u ng=2
+* The long M9 and M10 leak at fast and 85 C, so short footers stack with them in reset.
+XMf1 fa CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+XMf2 fb CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+XM7 outa outb ta VSS sg13_lv_nmos w=4u l=0.5u
+XM8 outb outa tb VSS sg13_lv_nmos w=4u l=0.5u
+XM5 outa outb VDD VDD sg13_lv_pmos w=2u l=0.5u
+XM6 outb outa VDD VDD sg13_lv_pmos w=2u l=0.5u
+XMr3 outa CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMr4 outb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMr5 ta CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMr6 tb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * SR LATCH
-* Inverters keep the latch state off the StrongARM outputs, so no decision loads the next one.
-XMa1 na outa VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMa2 na outa VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMb1 nb outb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMb2 nb outb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMs1 set nb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMs2 set setb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMs3 set nb s1 VSS sg13_lv_nmos w=1u l=0.13u
-XMs4 s1 setb VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMs5 setb na VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMs6 setb set VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMs7 setb na s2 VSS sg13_lv_nmos w=1u l=0.13u
-XMs8 s2 set VSS VSS sg13_lv_nmos w=1u l=0.13u
+* Inverters keep the latch state off the latch outputs, so no decision loads the next one.
+* Both outputs dip together before they part, so the inverters switch low, near 0.35 V,
+* and pass no glitch to the latch.
+XMa1 ia outa VSS VSS sg13_lv_nmos w=0.3u l=1u
+XMa2 ia outa VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMb1 ib outb VSS VSS sg13_lv_nmos w=0.3u l=1u
+XMb2 ib outb VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMs1 q1 ib VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMs2 q qb q1 VDD sg13_lv_pmos w=1u l=0.13u
+XMs3 q ib VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs4 q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs5 qb1 ia VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMs6 qb q qb1 VDD sg13_lv_pmos w=1u l=0.13u
+XMs7 qb ia VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMs8 qb q VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * OUTPUT
-XMon OUT setb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMop OUT setb VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMon OUT qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMop OUT qb VDD VDD sg13_lv_pmos w=1u l=0.13u
 
 * WIRE LOADS
 XCw1 xp VSS cparasitic c=2f
@@ -52,6 +63,8 @@ XCw2 xn VSS cparasitic c=2f
 XCw3 outa VSS cparasitic c=2f
 XCw4 outb VSS cparasitic c=2f
 XCw5 tail VSS cparasitic c=2f
+XCw7 ta VSS cparasitic c=1f
+XCw8 tb VSS cparasitic c=1f
 XCw6 clkb VSS cparasitic c=3f
 
 .ends

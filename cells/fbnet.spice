@@ -1,11 +1,23 @@
 .subckt fbnet SD SR INP INN OUT VCM
 
 * INPUT RESISTORS
-* Every resistor is a string of the same 10 kohm rppd unit, so the two gain
+* Every resistor is built of the same 10 kohm rppd unit, so the two gain
 * ratios match and the trim step follows Rf. The port list carries no VSS, so
 * the resistor bodies and wire loads go to the global ground node.
-XRinp SD INP 0 rppd w=1u l=38.65u
-XRinn SR INN 0 rppd w=1u l=38.65u
+* Rin is 7.5 kohm, four units in parallel then two in parallel, for G = 15:
+* at 12 the fast corner's rise fell short of its row.
+XRinp1 SD inp_mid 0 rppd w=1u l=38.65u
+XRinp2 SD inp_mid 0 rppd w=1u l=38.65u
+XRinp3 SD inp_mid 0 rppd w=1u l=38.65u
+XRinp4 SD inp_mid 0 rppd w=1u l=38.65u
+XRinp5 inp_mid INP 0 rppd w=1u l=38.65u
+XRinp6 inp_mid INP 0 rppd w=1u l=38.65u
+XRinn1 SR inn_mid 0 rppd w=1u l=38.65u
+XRinn2 SR inn_mid 0 rppd w=1u l=38.65u
+XRinn3 SR inn_mid 0 rppd w=1u l=38.65u
+XRinn4 SR inn_mid 0 rppd w=1u l=38.65u
+XRinn5 inn_mid INN 0 rppd w=1u l=38.65u
+XRinn6 inn_mid INN 0 rppd w=1u l=38.65u
 
 * REFERENCE SIDE
 * 130 kohm here plus the 20 kohm source resistance of VCM makes Rf.

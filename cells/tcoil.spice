@@ -2,11 +2,11 @@
 
 * TERMINATION
 XR1 RFIN VSS VSS rppd w=5u l=2.043u      ; 120 ohm, python3 -m lundet.tcoil
-XR2 B VSS VSS rppd w=5u l=1.289u         ; 80.9 ohm, with the inductor's 4.8 ohm R1 || R2 = 50 ohm
+XR2 B VSS VSS rppd w=5u l=1.293u         ; 81.1 ohm, with the inductor's 4.6 ohm R1 || R2 = 50 ohm
 
 * BRIDGE
-XCA RFIN A cap_cmim w=7.938u l=7.938u    ; 95.8 fF from lundet.tcoil, tap 1/2 against 190 fF at A
-XCB B A cap_cmim w=7.938u l=7.938u
+XCA RFIN A cap_cmim w=7.731u l=7.731u    ; 90.9 fF from lundet.tcoil, tap 0.49 against 190 fF at A
+XCB B A cap_cmim w=7.731u l=7.731u
 
 * TAP BIAS
 XR3 A VBCS VSS rppd w=0.5u l=9.567u      ; 5 kohm, its pole with A near 80 MHz keeps the tap flat from 1 GHz

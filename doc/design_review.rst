@@ -100,3 +100,38 @@ plan carries its fix unless the table says otherwise.
      - VCM = VDD/3, tap x CS gain at most 2.5, and VOUT at -10 dBm checked under VDD - 0.15 V at every
        corner on transistors.
      - ``headroom`` row at four corners (``power`` bench, 1 and 4 GHz).
+   * - N1
+     - At ngspice's default accuracy with free steps the rise at -20 dBm read 18% high and at -26 dBm
+       24% high, so a 10.2 mV design would pass the 12 mV row.
+     - serious
+     - RF benches run with a 6 ps step, which caps ngspice's step; with it the rise reads as a
+       reltol 1e-5 run does (17.52 mV against 17.52 mV at tt, 150 ns runs of ``rise``).
+     - The comparison is recorded in the design notes; every RF bench carries the cap.
+   * - N2
+     - The pair's flicker alone gives a 10 us average a sigma of 0.24 mV at tt from 1 Hz, 0.35 mV
+       through the two-point formula, so cal_error is +0.57/-0.65 dB at tt and worse at slow_hot.
+     - serious
+     - Not fixed in the first cut, whose pair stays at 6 um2. A larger pair needs a stronger CS
+       stage, and the noise budget is redone with the model.
+     - ``make noise`` (recorded in the design notes); ``cal_error`` stays pending.
+   * - N3
+     - At 1.2 to 2.3 ms of CPU a point, a 1.15 us settle record and a channel run that holds a fixed
+       4 ps step through the 9 us search each exceed the 10-minute cap.
+     - serious
+     - The ``channel`` bench searches in one transient with free steps and applies RF in a second
+       one with the code forced through the override pins; ``settle`` records 700 ns after the step;
+       the trim DAC uses one device a current source.
+     - Wall time printed by ``.ci/run``; each bench's time is in its sign-off log.
+   * - N4
+     - A 25-point scan found no CS sizing that reaches a gain of 4.0 at 4 GHz at 1.6 mA, and at fast
+       the tap and the gain are lowest together (tap x gain 1.41 at 4 GHz).
+     - minor
+     - The CS stage may take up to 2.2 mA, and tap x gain is budgeted at each frequency.
+     - ``rise`` row at four corners.
+   * - N5
+     - With G = 12.24 at Vov 0.18 V and +8 mV of residual offset, -10 dBm asks for 0.943 V against
+       0.93 V at slow, and tap x gain is 13 to 16% higher at 1 GHz than at 4 GHz.
+     - minor
+     - tap x gain at most 2.5 at the highest-gain frequency; the ``power`` bench applies -10 dBm at
+       1 GHz as well as 4 GHz.
+     - ``headroom`` row at four corners.

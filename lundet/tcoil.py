@@ -210,19 +210,25 @@ CHANNEL_R1 = 120.0
 CHANNEL_R3 = 5e3
 CHANNEL_C_IN = 2e-15
 CHANNEL_C_B = 16e-15
+# The corners move the tap from 0.02 below to 0.07 above its tt value (s11 bench, four corners),
+# so the tt centre sits a little under 1/2. 0.49 is as low as the +-10% spread allows.
+CHANNEL_TAP = 0.49
 
 
 def channel():
-    return size(CHANNEL_R1, CHANNEL_AMPLIFIER, CHANNEL_R3, CHANNEL_C_IN, CHANNEL_C_B)
+    return size(CHANNEL_R1, CHANNEL_AMPLIFIER, CHANNEL_R3, CHANNEL_C_IN, CHANNEL_C_B,
+                target=CHANNEL_TAP)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the channel's quasi T-coil.")
     parser.add_argument("--r1", type=float, default=CHANNEL_R1, help="R1 in ohm")
     parser.add_argument("--r3", type=float, default=CHANNEL_R3, help="R3 in ohm")
+    parser.add_argument("--tap", type=float, default=CHANNEL_TAP, help="tap centre at tt")
     args = parser.parse_args(argv)
     try:
-        network = size(args.r1, CHANNEL_AMPLIFIER, args.r3, CHANNEL_C_IN, CHANNEL_C_B)
+        network = size(args.r1, CHANNEL_AMPLIFIER, args.r3, CHANNEL_C_IN, CHANNEL_C_B,
+                       target=args.tap)
         worst = check(network)
     except ValueError as error:
         print(f"tcoil: {error}", file=sys.stderr)

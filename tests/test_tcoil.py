@@ -103,7 +103,7 @@ def test_channel_design():
     assert network.l * 1e9 == pytest.approx(
         r2_total ** 2 * (2 * network.c + network.c_in + network.c_b) * 1e9, rel=1e-9)
     low, high, s11 = tcoil.figures(network)
-    assert (low + high) / 2 == pytest.approx(0.5, abs=1e-6)
+    assert (low + high) / 2 == pytest.approx(tcoil.CHANNEL_TAP, abs=1e-6)
     worst = tcoil.check(network)
     assert tcoil.TAP_WINDOW[0] <= worst[0] < low and high < worst[1] <= tcoil.TAP_WINDOW[1]
     assert s11 < worst[2] <= tcoil.S11_LIMIT_DB
@@ -141,7 +141,9 @@ def test_network_missing_the_tap_is_rejected():
 
 
 def test_network_missing_s11_is_rejected():
-    network = replace(tcoil.channel(), l=1.5 * tcoil.channel().l)
+    centred = tcoil.size(tcoil.CHANNEL_R1, tcoil.CHANNEL_AMPLIFIER, tcoil.CHANNEL_R3,
+                         tcoil.CHANNEL_C_IN, tcoil.CHANNEL_C_B, target=0.5)
+    network = replace(centred, l=1.5 * centred.l)
     low, high, s11 = tcoil.figures(network)
     assert 0.45 < low and high < 0.55 and s11 > -15.0
     with pytest.raises(tcoil.DesignError, match=r"\|S11\| reaches -1[0-4]\.\d dB"):

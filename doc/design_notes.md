@@ -50,3 +50,58 @@ at -26 dBm, because the mean shift is a small difference of large swings. The RF
 with a 4 ps time step, which caps ngspice's step. With that cap, reltol 1e-4 read the rise at tt
 within 0.4% of reltol 1e-5 (17.59 against 17.52 mV, 150 ns runs of `rise` at tt). The `channel`
 bench, whose search must take long steps, runs at reltol 1e-5 with free steps instead.
+
+## Trim DAC: stacked current sources made every channel run slow
+
+The DAC's first cut built each binary source from five stacked 10 um segments, 68 transistors in
+all. In a 150 ns `rise` run at tt with the 4 ps step it took 103 s, and 41 s with the DAC and
+comparator taken out, so the DAC cost more than half of every channel run. Each source is now one
+device 50 um long with the same width and finger count (34 transistors). The layout will still
+split each into five segments. The `trim` bench at tt behaves as before (largest step 2.86 to
+3.22 mV over ten seeds, against 2.86 to 3.13 mV) and `rise` at tt takes 2 min 22 s for 300 ns, against 4 min 25 s before
+with the 4 ps step.
+
+## Channel bench: a second transient hung the co-simulation
+
+The first `channel` bench searched in one transient and applied RF in a second one after `reset`,
+with the code forced through the override pins, so that only the RF part ran with the 6 ps step.
+After `reset`, ngspice reloaded the Icarus model with no ports ("mismatched XSPICE/co-simulator
+input counts: 10/0") and at tt the run hung on a lock until it was stopped. A `d_cosim` instance
+cannot be reset here. The bench is now one transient with free steps at ngspice's default accuracy,
+and it prints only the least step between levels, which that accuracy does not disturb. The rise
+row has its own bench with the 6 ps step.
+
+## Rise at fast: 10.5 mV against 12 mV
+
+The first full run gave 10.55 mV at fast, 17.7 mV at tt, 23.7 mV at slow and 15.4 mV at slow_hot
+(`signoff run`, `rise`, schematic). At fast the tap (0.46 to 0.48), the CS gain and the pair's
+delta are all at their lowest together, as the review of the changed plan predicted.
+
+- Attempt 1, the first cut: G = 12 (Rin 10 kohm), tap centred on 0.50 at tt. 10.55 mV at fast.
+- Attempt 2: the tap was also over its row at slow_hot (0.587 against 0.58), so the sizing module
+  now centres it on 0.49 at tt (C = 90.9 fF, L = 1.468 nH), which lowers the fast tap further, and
+  G was raised to 15 by making Rin 7.5 kohm from the same rppd unit. Rise at fast 12.42 mV, tt
+  21.2 mV, slow 28.8 mV, slow_hot 18.4 mV; tap 0.449 to 0.580 over the corners (`signoff sim`
+  `rise` and `s11`, four corners). Both rows are met with little margin, 3.5% on the rise at fast
+  and 0.0005 on the tap at slow_hot.
+
+## Noise: the pair's flicker sets the floor of the calibrated range
+
+`make noise` runs `.noise` of the whole channel at VOUT with RF off and integrates the output
+spectrum through a 10 us boxcar average, |H(f)|^2 = sinc^2(pi f T). Beside it the same bench
+applies -26 dBm at 4 GHz for 300 ns. This is an estimate from `.noise`, because ngspice's devices
+are silent in a transient. Results (`make noise`, schematic):
+
+| corner | rise at -26 dBm | sigma, flicker from 1 Hz | sigma, from 1 kHz | 3 sigma / rise, 1 Hz | 3 sigma / rise, 1 kHz |
+|---|---|---|---|---|---|
+| tt | 5.34 mV | 0.442 mV | 0.266 mV | 24.8% | 14.9% |
+| slow_hot | 4.64 mV | 0.471 mV | 0.285 mV | 30.4% | 18.4% |
+
+The output is proportional to power, so a reading 3 sigma high is 10 log10(1.25) = 0.96 dB high at
+tt with flicker from 1 Hz, and 1.15 dB at slow_hot. The calibrated figure is worse again, because
+both calibration readings carry the same noise and the two-point formula multiplies it by about 1.4.
+The cal_error row (+-0.5 dB from -26 to -10 dBm) therefore cannot be met by this first cut. The
+budget allowed 3 sigma of 8% of the rise, so the noise at the pair must fall by about three times
+against the signal, which means roughly nine times the pair's area at the same Vov and current, and
+a CS stage that can drive the larger gate. The row stays pending until the model and that resizing
+are done. We did not check here that the `rppd` resistors make thermal noise in `.noise`.
