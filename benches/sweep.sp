@@ -53,6 +53,10 @@ foreach first -40 -28 -16
   alterparam p_first = $first
   reset
   tran 6p $&t_end
+  if $levels = 0
+    meas tran vout_off avg v(vout) from=0 to=$&t_first
+    echo "vout_off_v = $&vout_off"
+  end
   foreach place 1 2 3
     let level = $first + 4*($place - 1)
     let read_to = t_first + $place*t_width

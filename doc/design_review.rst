@@ -57,8 +57,8 @@ plan carries its fix unless the table says otherwise.
    * - R7
      - A nine-level 4 GHz sweep and model checks at every corner cost several CPU hours.
      - serious
-     - Short RF-on segments, separate short runs, no run over 10 minutes, faults on short benches,
-       wall time printed.
+     - RF-on segments of 300 ns at most (``settle`` excepted, S2), separate short runs, no run over
+       10 minutes, faults on short benches, wall time printed.
      - Wall time printed by ``.ci/run``.
    * - R8
      - With R3 = R1 = 100 ohm the sizing drives C to 0.5 pF and L to 9 to 10 nH, and S11 reaches
@@ -84,7 +84,9 @@ plan carries its fix unless the table says otherwise.
    * - S2
      - The settle record ended at 300 ns, so a 200 ns time constant (782 ns to 2%) read 286 ns.
      - serious
-     - The ``settle`` bench runs 1 us after the step and takes the final value from its last 100 ns.
+     - The ``settle`` bench runs 700 ns after the step, 9 time constants at the 77 ns that the row
+       allows, and takes the final value from its last 100 ns. A 200 ns time constant reads about
+       600 ns there. The record is shorter than the 1 us first proposed because of N3.
      - ``settle`` row at both slow corners.
    * - S3
      - cal_error counted one 10 us reading with flicker from 1 kHz; the difference from the -24 dBm
@@ -113,14 +115,16 @@ plan carries its fix unless the table says otherwise.
      - serious
      - Not fixed in the first cut, whose pair stays at 6 um2. A larger pair needs a stronger CS
        stage, and the noise budget is redone with the model.
-     - ``make noise`` (recorded in the design notes); ``cal_error`` stays pending.
+     - ``make noise`` on the whole channel: sigma 0.44 mV at tt and 0.47 mV at slow_hot from 1 Hz,
+       3 sigma 25 to 30% of the -26 dBm rise (design notes); ``cal_error`` stays pending.
    * - N3
      - At 1.2 to 2.3 ms of CPU a point, a 1.15 us settle record and a channel run that holds a fixed
        4 ps step through the 9 us search each exceed the 10-minute cap.
      - serious
-     - The ``channel`` bench searches in one transient with free steps and applies RF in a second
-       one with the code forced through the override pins; ``settle`` records 700 ns after the step;
-       the trim DAC uses one device a current source.
+     - The ``channel`` bench runs one transient with free steps, so the search takes long steps
+       (a second transient after ``reset`` hung the co-simulation); the RF benches cap the step at
+       6 ps rather than 4 ps; ``settle`` records 700 ns after the step; the trim DAC uses one device
+       a current source.
      - Wall time printed by ``.ci/run``; each bench's time is in its sign-off log.
    * - N4
      - A 25-point scan found no CS sizing that reaches a gain of 4.0 at 4 GHz at 1.6 mA, and at fast

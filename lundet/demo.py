@@ -54,17 +54,17 @@ def figures(log):
     return found
 
 
-def plot(levels, path):
+def plot(levels, vout_off, path):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     power = [level for level, _ in levels]
-    rise = [1000 * (vout - levels[0][1]) for _, vout in levels]
+    rise = [1000 * (vout - vout_off) for _, vout in levels]
     figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    axes.semilogy(power, [max(value, 1e-3) for value in rise], "o-")
+    axes.semilogy(power, rise, "o-")
     axes.set_xlabel("input power at 4 GHz (dBm)")
-    axes.set_ylabel(f"VOUT rise above {power[0]:.0f} dBm (mV)")
+    axes.set_ylabel("VOUT rise above RF off (mV)")
     axes.grid(True, which="both", alpha=0.4)
     axes.set_title("lundet at tt, schematic")
     figure.tight_layout()
@@ -77,28 +77,34 @@ def main():
         sweep_job = pool.submit(run_bench, "sweep")
         try:
             channel = figures(channel_job.result())
-            levels = sweep_levels(sweep_job.result())
+            sweep_log = sweep_job.result()
+            levels = sweep_levels(sweep_log)
+            vout_off = figures(sweep_log).get("vout_off_v")
+            if vout_off is None:
+                raise DemoError("the sweep run printed no vout_off_v")
+            missing = {"offset_mv", "min_step_mv"} - set(channel)
+            if missing:
+                raise DemoError(f"the channel run printed no {', '.join(sorted(missing))}")
         except DemoError as error:
             print(f"demo: {error}", file=sys.stderr)
             return 1
 
     out = Path("build/demo")
     out.mkdir(parents=True, exist_ok=True)
-    rows = ["| input at 4 GHz (dBm) | VOUT (V) |", "|---|---|"]
-    rows += [f"| {level:.0f} | {vout:.4f} |" for level, vout in levels]
+    rows = ["| input at 4 GHz (dBm) | VOUT (V) | rise above RF off (mV) |", "|---|---|---|"]
+    rows += [f"| {level:.0f} | {vout:.4f} | {1000 * (vout - vout_off):.2f} |" for level, vout in levels]
     table = "\n".join(rows)
     summary = [
         "Channel at tt from power-up (schematic, `signoff sim signoff/lundet.toml channel --corner tt`):",
-        f"- offset after the search: {channel.get('offset_mv', float('nan')):.2f} mV",
-        f"- rise at -30, -20, -10 dBm: {channel.get('rise_m30dbm_mv', float('nan')):.2f}, "
-        f"{channel.get('rise_m20dbm_mv', float('nan')):.2f}, {channel.get('rise_m10dbm_mv', float('nan')):.2f} mV",
+        f"- offset after the search: {channel['offset_mv']:.2f} mV",
+        f"- least output step between off, -30, -20 and -10 dBm: {channel['min_step_mv']:.2f} mV",
         "",
         "Power sweep at tt (schematic, `signoff sim signoff/lundet.toml sweep --corner tt`):",
         "",
         table,
     ]
     (out / "table.md").write_text("\n".join(summary) + "\n")
-    plot(levels, out / "sweep_tt.png")
+    plot(levels, vout_off, out / "sweep_tt.png")
     print("\n".join(summary))
     print(f"\nwritten: {out / 'table.md'}, {out / 'sweep_tt.png'}")
     return 0

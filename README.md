@@ -10,7 +10,7 @@ typical corner, with every bench of the plan running.
 ## Design
 
 ```
-               L (lumped, 1.54 nH, Q = 10 at 5 GHz)
+               L (lumped, 1.47 nH, Q = 10 at 5 GHz)
   RFIN o──┬──────UUU──────┬ B             quasi T-coil: R1 || R2 = 50 ohm at low frequency,
           R1 ──┐     ┌── R2               Ca and Cb carry the signal around L at high frequency,
           │    Ca    Cb   │               and their middle node A takes half the incident wave
@@ -22,7 +22,7 @@ typical corner, with every bench of the plan running.
                        VB ──► MD2 ─┴─ SD    square-law pair: SD rises by v^2/(8 Vov)
                        VB ──► MR1, MR2 ── SR   matched replica, no RF
 
-  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 12)
+  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 15)
   trim_dac ──► inverting summing node      comparator (VOUT against VCM) ──► sar_trim ──► code
   bias_ref ──► IBCS, ITAIL, IOA, IDAC, VB, VCM = VDD/3
 ```
@@ -57,7 +57,39 @@ DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no
+layout yet), from the run `bash .ci/run` on a clean clone on 2026-12-21, which ran `signoff run` on
+both configurations in 11 minutes on 8 cores. The worst corner is given; corners are tt (1.2 V,
+27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the
+kit's resistor and MIM corners.
+
+| row | limit | result, worst corner | run at | source |
+|---|---|---|---|---|
+| s11 | \|S11\| <= -10 dB, 1 to 6 GHz | -18.4 dB (fast) | four corners | schematic |
+| s11_10ghz (stretch) | \|S11\| <= -10 dB to 10 GHz | -13.0 dB (slow_hot) | four corners | schematic |
+| rise | >= 12 mV at -20 dBm, 4 GHz | 12.4 mV (fast), 21.2 mV at tt | four corners | schematic |
+| offset | within +-8 mV after trim | -4.54 to +0.33 mV | four corners, ten seeds each | schematic |
+| trim_step | <= 4 mV | 3.47 mV (fast) | four corners, ten seeds each | schematic |
+| offset_untrimmed (printed) | none | -10.7 to +54.0 mV | four corners, ten seeds each | schematic |
+| phase_margin | >= 55 deg | 71.6 deg (fast) | four corners | schematic |
+| settling | <= 300 ns to 2% | 136 ns (slow_hot), 89 ns (slow) | slow corners | schematic |
+| power | <= 4 mW at tt | 2.59 mW | tt | schematic |
+| startup | <= 5 us after the ramp | 0 us (settled before the ramp ends) | four corners | schematic |
+| sweep_monotonic | >= 0.1 mV a 4 dB step | 0.337 mV (-40 to -36 dBm) | tt | schematic |
+| channel | >= 0.1 mV between levels | 1.60 mV (fast), 2.75 mV at tt | four corners | schematic |
+| tap_min, tap_max (own rows) | 0.42 to 0.58 over 1 to 6 GHz | 0.449 (fast) to 0.580 (slow_hot) | four corners | schematic |
+| headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 252 mV (slow) | four corners | schematic |
+| core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -18.2 dB (slow_hot) | four corners | schematic; pending until drawn |
+| cal_error, model_match | +-0.5 dB | not built | | model, pending |
+
+The detector's noise is an estimate from `.noise` (`make noise`, schematic): a 10 us average has a
+sigma of 0.44 mV at tt and 0.47 mV at slow_hot with flicker from 1 Hz, 25 to 30% of the -26 dBm
+rise for 3 sigma. The calibrated-error row cannot be met until the pair is enlarged for flicker
+(`doc/design_notes.md`). The rise at fast and the tap at slow_hot meet their rows with little margin.
+At -10 dBm and tt the output rises 20% more at 1 GHz than at 4 GHz (251 against 209 mV, from
+`power` and `rise` at the reset code), because the tap is flat over the band (0.47 to 0.51 at tt)
+while the CS gain falls with frequency. What is not built yet (the drawn core, the model, the
+logic's own bench and flow, three planted faults) is listed in `signoff/pending`, which CI prints.
 
 ## Use
 
