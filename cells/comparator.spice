@@ -33,6 +33,7 @@ XM5 outa outb VDD VDD sg13_lv_pmos w=2u l=0.5u
 XM6 outb outa VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMr3 outa CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMr4 outb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
+* Precharging ta and tb leaves no trace of the last decision on the latch sources.
 XMr5 ta CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMr6 tb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 

@@ -33,8 +33,9 @@ capacitive divider 2C/(2C + C_A), so the detector hears the same share of the in
 to 6 GHz. The embedded common-source amplifier drives one gate of a source-coupled NMOS pair whose
 common source rises with the square of the carrier. A replica pair with no RF sets the zero, so the
 pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with four
-matched `rppd` resistors forms the difference. At power-up, with RF off, a StrongARM comparator and
-the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
+matched `rppd` resistors forms the difference. At power-up, with RF off, a double-tail latched
+comparator (a StrongARM variant whose input pair and latch have separate tails, for a lower offset
+at an input common mode of VDD/3) and the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
 VCM.
 
 ## Pins
@@ -59,7 +60,7 @@ DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
 
 Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no
 layout yet), from the run `bash .ci/run` on a clean clone on 2026-12-21, which ran `signoff run` on
-both configurations in 11 minutes on 8 cores. The worst corner is given; corners are tt (1.2 V,
+both configurations in 570 s of wall time on 8 cores. The worst corner is given; corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the
 kit's resistor and MIM corners.
 
@@ -88,7 +89,12 @@ rise for 3 sigma. The calibrated-error row cannot be met until the pair is enlar
 (`doc/design_notes.md`). The rise at fast and the tap at slow_hot meet their rows with little margin.
 At -10 dBm and tt the output rises 20% more at 1 GHz than at 4 GHz (251 against 209 mV, from
 `power` and `rise` at the reset code), because the tap is flat over the band (0.47 to 0.51 at tt)
-while the CS gain falls with frequency. What is not built yet (the drawn core, the model, the
+while the CS gain falls with frequency. The curve below is the sweep at tt, made by `make demo`
+(`doc/sweep_tt.png`, schematic).
+
+![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)
+
+What is not built yet (the drawn core, the model, the
 logic's own bench and flow, three planted faults) is listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -119,4 +125,4 @@ with numpy, scikit-rf, pytest and matplotlib.
 | `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `demo.py` |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes) |
+| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes), `sweep_tt.png` (made by `make demo`) |

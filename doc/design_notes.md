@@ -105,3 +105,23 @@ budget allowed 3 sigma of 8% of the rise, so the noise at the pair must fall by 
 against the signal, which means roughly nine times the pair's area at the same Vov and current, and
 a CS stage that can drive the larger gate. The row stays pending until the model and that resizing
 are done. We did not check here that the `rppd` resistors make thermal noise in `.noise`.
+
+## Comparator: a plain StrongARM missed the 1 mV offset budget
+
+With its inputs at VDD/3 (0.33 to 0.45 V), the StrongARM's PMOS input pair left saturation before
+the stacked latch regenerated, so the latch's own mismatch set the decision. The first cell measured
+an offset sigma of 1.47 mV over 30 seeds at tt against 1 mV. Split runs at tt (12 seeds each) gave
+1.04 mV with only the latch devices varying and 0.63 mV with only the input pair. The comparator is
+now a double-tail latch: a clocked PMOS input pair (64/1 um) whose drains, reset to VSS, drive
+NMOS devices into a separate latch, followed by an SR latch that takes the outputs only while the
+strobe is high. It measures 0.66 mV at tt (30 seeds) and 0.55 mV at slow (10 seeds), and resolves
+0.5 mV in 4.8 to 8.1 ns at the four corners (block benches of `comparator`). Its offset at slow_hot
+and fast was not run. The plan names a StrongARM, and this change of topology has not had a review
+of its own.
+
+## Comparator: the SR latch took a glitch during reset
+
+In reset the rising StrongARM output shared charge through the latch and dipped the other output,
+which could set the SR latch before a strobe. The SR latch's inputs are now held off by the
+inverted strobe, and its input inverters switch low (near 0.25 V), below the common dip of both
+outputs to about 0.45 V.
