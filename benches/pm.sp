@@ -18,7 +18,7 @@ RSR srsrc sr 2.5k
 
 * AMPLIFIER AND FEEDBACK
 Xamp inp inn amp ioa vdd 0 opamp
-Xfb sd sr inp inn out vcm fbnet
+Xfb sd sr inp inn out vcm 0 fbnet
 XCdac inn 0 cparasitic c=100f                 ; trim DAC output
 XCadc out 0 cap_cmim w=36.5u l=36.5u          ; 2 pF of the chip's ADC
 XCcmp out 0 cparasitic c=50f                  ; comparator input

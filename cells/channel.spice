@@ -8,7 +8,7 @@ XCORE RFIN B IBCS VB ITAIL SD SR VDD VSS rfcore
 XBIAS IBCS ITAIL IOA IDAC VB VREF VDD VSS bias_ref
 
 * OUTPUT AMPLIFIER
-XFB SD SR INP INN VOUT VREF fbnet
+XFB SD SR INP INN VOUT VREF VSS fbnet
 XOA INP INN VOUT IOA VDD VSS opamp
 
 * OFFSET TRIM

@@ -125,3 +125,10 @@ In reset the rising StrongARM output shared charge through the latch and dipped 
 which could set the SR latch before a strobe. The SR latch's inputs are now held off by the
 inverted strobe, and its input inverters switch low (near 0.25 V), below the common dip of both
 outputs to about 0.45 V.
+
+## Feedback network: resistor bodies tied to the global ground
+
+The plan's port list for `fbnet` has no VSS, so its first cut tied the `rppd` bodies and wire loads
+to node 0 inside the subcircuit. That only works while VSS is node 0 in every bench. `fbnet` now has
+a VSS port after VCM, and `channel` and the `pm` bench connect it. The phase margin at tt (73.4
+degrees) and the rise at fast (12.42 mV) read as before (`signoff sim`, `pm` and `rise`).
