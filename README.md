@@ -60,7 +60,7 @@ DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
 
 Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no
 layout yet), from the run `bash .ci/run` on a clean clone on 2026-12-21, which ran `signoff run` on
-both configurations in 521 s of wall time on 8 cores. The worst corner is given; corners are tt (1.2 V,
+both configurations in 490 s of wall time on 8 cores. The worst corner is given; corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the
 kit's resistor and MIM corners.
 
