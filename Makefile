@@ -33,9 +33,14 @@ test: pytest signoff
 demo: setup all
 	$(PYTHON) -m lundet.demo
 
-# DETECTOR-PATH NOISE, 10 US AVERAGE
+# DETECTOR-PATH NOISE, 10 US AVERAGE, WITH ITS CONTRIBUTORS
 noise: setup
-	@for corner in tt slow_hot; do signoff sim signoff/lundet.toml noise --corner $$corner || exit 1; done
+	@for corner in tt slow_hot; do \
+	  signoff sim signoff/lundet.toml noise --corner $$corner --out build/noise/$$corner || exit 1; \
+	  cp build/noise/$$corner/spec/noise/$$corner/contributors.md build/noise/contributors_$$corner.md || exit 1; \
+	  echo "== contributors at $$corner (build/noise/contributors_$$corner.md)"; \
+	  cat build/noise/contributors_$$corner.md; \
+	done
 
 clean:
 	rm -rf build

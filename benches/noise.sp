@@ -1,5 +1,6 @@
 lundet noise: sigma of a 10 us average at VOUT, beside the -26 dBm rise
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 
 .param f_rf = 4e9
@@ -33,21 +34,14 @@ VAC emf src dc 0 ac 1
 RSRC src rfin 50
 
 .control
-* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
-* run does, where free steps at the default accuracy read it 18% high.
-save v(vout)
-tran 6p $&t_end
-meas tran vout_off avg v(vout) from=0 to=$&t_rf
-meas tran vout_on avg v(vout) from=$&t_avg to=$&t_end
-let signal = 1000*(vout_on - vout_off)
-echo "rise_m26dbm_mv = $&signal"
-set rise_26 = "$&signal"
-
-* output noise, then a 10 us boxcar average: |H(f)|^2 = sinc^2(pi f T)
-* the noise analysis saves nothing while the transient's save list stands
-delete all
-noise v(vout) VAC dec 20 1 1g
+* OUTPUT NOISE OF A 10 US AVERAGE
+* The boxcar average has |H(f)|^2 = sinc^2(pi f T). The noise analysis runs first, before any save
+* list, so that it keeps every vector, and its last argument keeps each device's spectrum for
+* lundet.noise.
+noise v(vout) VAC dec 20 1 1g 1
 setplot noise1
+set wr_vecnames
+wrdata noise_devices.txt all
 let f = frequency
 let n = length(f)
 let x = pi*f*10e-6
@@ -57,11 +51,35 @@ let area = 0.5*(g[1,n-1] + g[0,n-2])*df
 let from_1k = area*(f[0,n-2] ge 1e3)
 let sigma_1hz = 1000*sqrt(mean(area)*length(area))
 let sigma_1khz = 1000*sqrt(mean(from_1k)*length(from_1k))
-let share_1hz = 300*sigma_1hz/$rise_26
-let share_1khz = 300*sigma_1khz/$rise_26
 echo "sigma_1hz_mv = $&sigma_1hz"
 echo "sigma_1khz_mv = $&sigma_1khz"
+set sigma_1hz = "$&sigma_1hz"
+set sigma_1khz = "$&sigma_1khz"
+
+* RISE AT -26 DBM
+* The 6 ps time step caps ngspice's step at 4 GHz, and 4 ps at 6 GHz keeps the same points a cycle.
+* With it the detector's mean shift reads as a reltol=1e-5 run does, where free steps at the default
+* accuracy read it 18% high.
+save v(vout)
+tran 6p $&t_end
+meas tran vout_off avg v(vout) from=0 to=$&t_rf
+meas tran vout_on avg v(vout) from=$&t_avg to=$&t_end
+let signal = 1000*(vout_on - vout_off)
+echo "rise_m26dbm_mv = $&signal"
+let share_1hz = 300*$sigma_1hz/signal
+let share_1khz = 300*$sigma_1khz/signal
 echo "three_sigma_1hz_pct = $&share_1hz"
 echo "three_sigma_1khz_pct = $&share_1khz"
+
+* the tap is flat but the CS gain falls, so 6 GHz has the least signal in band
+alterparam f_rf = 6e9
+reset
+tran 4p $&t_end
+meas tran vout_off6 avg v(vout) from=0 to=$&t_rf
+meas tran vout_on6 avg v(vout) from=$&t_avg to=$&t_end
+let signal6 = 1000*(vout_on6 - vout_off6)
+let share_6g = 300*$sigma_1hz/signal6
+echo "rise_m26dbm_6ghz_mv = $&signal6"
+echo "three_sigma_1hz_6ghz_pct = $&share_6g"
 .endc
 .end
