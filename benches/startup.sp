@@ -1,4 +1,5 @@
 bias start-up from a 10 us supply ramp, judged against the live operating point
+.include cells/bias_ref.spice
 
 * SUPPLY
 * The op uses the DC value and the transient ramps from zero.
@@ -9,12 +10,12 @@ Xbias ibcs itail ioa idac vb vcm vdd 0 bias_ref
 
 * NEXT STAGES
 XMcs ibcs ibcs 0 0 sg13_lv_nmos w=10u l=0.5u          ; cs_amp bias device
-XMtailin itail itail 0 0 sg13_lv_nmos w=2.5u l=10u    ; det_core mirror, 1:4
-XMtail sd itail 0 0 sg13_lv_nmos w=10u l=10u
-XMpair vdd vb sd 0 sg13_lv_nmos w=4u l=1.5u
-XMpairb vdd vb sd 0 sg13_lv_nmos w=4u l=1.5u
+XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:3
+XMtail sd itail 0 0 sg13_lv_nmos w=72u l=6u ng=12
+XMpair vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4      ; MD2
+XMpairb vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4     ; MD1 through Rg
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2  ; op-amp bias diode
-XMdac idac idac vdd vdd sg13_lv_pmos w=1u l=2u        ; trim DAC reference
+XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25 ; trim DAC reference
 XCvb vb 0 cparasitic c=50f
 XCvcm vcm 0 cparasitic c=50f
 XCsd sd 0 cap_cmim w=20u l=20u
@@ -22,16 +23,16 @@ XCsd sd 0 cap_cmim w=20u l=20u
 * REFERENCE
 * Seeding the live state lets the op find the beta multiplier's working
 * point even where the start-up branch is broken.
-.nodeset v(xbias.nbias)=0.4 v(xbias.pbias)={vdd-0.6}
+.nodeset v(xbias.xcore.nbias)=0.4 v(xbias.pbias)={vdd-0.6}
 
 .control
 op
-let reference = @n.xbias.xmlong.nsg13_lv_nmos[ids]
+let reference = @n.xbias.xcore.xmlong.nsg13_lv_nmos[ids]
 
-save @n.xbias.xmlong.nsg13_lv_nmos[ids] @n.xbias.xmkick.nsg13_lv_nmos[ids] vdd
+save @n.xbias.xcore.xmlong.nsg13_lv_nmos[ids] @n.xbias.xcore.xmkick.nsg13_lv_nmos[ids] vdd
 tran 10n 20u 0 20n
-let bias = @n.xbias.xmlong.nsg13_lv_nmos[ids]
-let kick = @n.xbias.xmkick.nsg13_lv_nmos[ids]
+let bias = @n.xbias.xcore.xmlong.nsg13_lv_nmos[ids]
+let kick = @n.xbias.xcore.xmkick.nsg13_lv_nmos[ids]
 let last = length(bias) - 1
 let final = bias[last]
 let kick_final = abs(kick[last])

@@ -1,0 +1,74 @@
+bias level loop gain, Middlebrook double injection at the level amplifier's output
+
+VDD vdd 0 {vdd}
+Xcore ibcs itail ioa idac vb vcm level tap force otatail pbias vdd 0 bias_core
+Xlevel level tap amp otatail pbias vdd 0 level_amp
+
+* NEXT STAGES
+XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u         ; cs_amp bias device
+XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:3
+XMtail sd itail 0 0 sg13_lv_nmos w=72u l=6u ng=12
+XMpair vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4      ; MD2
+XMpairb vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4     ; MD1 through Rg
+XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; op-amp bias diode
+XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25 ; trim DAC reference
+XCvb vb 0 cparasitic c=50f
+XCvcm vcm 0 cparasitic c=50f
+XCsd sd 0 cap_cmim w=25.8u l=25.8u
+.nodeset v(xcore.nbias)=0.4 v(pbias)={vdd-0.6}
+
+* LOOP BREAK
+* The series source and the shunt current source sit between the amplifier's output, with its
+* compensation capacitor, and the gates that it drives, so both sides keep their real impedances.
+Vinj force amp dc 0 ac 1
+Iinj 0 force dc 0 ac 0
+
+.control
+op
+let level_v = v(level)
+let tap_v = v(tap)
+echo "level_v = $&level_v"
+echo "tap_v = $&tap_v"
+
+ac dec 40 1 10g
+let tv = -v(amp)/v(force)
+alter Vinj acmag=0
+alter Iinj acmag=1
+ac dec 40 1 10g
+let iy = i(vinj)
+let ti = iy/(1 - iy)
+let tv2 = ac1.tv
+let loop = (tv2*ti - 1)/(tv2 + ti + 2)
+let loopmag = mag(loop)
+let loopphase = 180/pi*cph(loop)
+let freq = real(frequency)
+let dc_gain = 20*log10(loopmag[0])
+echo "loop_dc_gain_db = $&dc_gain"
+
+* FIRST UNITY CROSSING
+let n = length(loopmag)
+let k = 0
+let found = 0
+while k < n - 1
+  if loopmag[k] >= 1
+    if loopmag[k+1] < 1
+      let found = 1
+      break
+    end
+  end
+  let k = k + 1
+end
+
+if found = 1
+  let x = (log(loopmag[k]))/(log(loopmag[k]) - log(loopmag[k+1]))
+  let fc = freq[k]*exp(x*log(freq[k+1]/freq[k]))
+  let phase = loopphase[k] + x*(loopphase[k+1] - loopphase[k])
+  let pm = 180 + phase
+  let fc_khz = fc/1e3
+  echo "pm_deg = $&pm"
+  echo "fc_khz = $&fc_khz"
+else
+  echo "ERROR: the loop gain never crosses unity, so no phase margin is printed"
+end
+.endc
+.end
