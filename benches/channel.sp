@@ -1,5 +1,6 @@
 lundet channel: power-up search by the logic, then off, -30, -20 and -10 dBm at 4 GHz
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 .include benches/sar_logic.inc
 

@@ -1,20 +1,21 @@
 output amplifier loop gain, Middlebrook double injection at the op-amp output
+.include cells/bias_ref.spice
 
 VDD vdd 0 {vdd}
 Xbias ibcs itail ioa idac vb vcm vdd 0 bias_ref
 
 * BIAS LOADS
 XMcs ibcs ibcs 0 0 sg13_lv_nmos w=10u l=0.5u
-XMtail itail itail 0 0 sg13_lv_nmos w=2.5u l=10u
-XMdac idac idac vdd vdd sg13_lv_pmos w=1u l=2u
+XMtail itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4
+XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25
 XCvb vb 0 cparasitic c=50f
 
 * DETECTOR NODES
-* SD and SR at their DC level, behind the pair's own source resistance
-VSD sdsrc 0 0.3
-VSR srsrc 0 0.3
-RSD sdsrc sd 2.5k
-RSR srsrc sr 2.5k
+* SD and SR at their DC level, near VB's level node, behind the pair's own source resistance
+VSD sdsrc 0 {7*vdd/30 + 0.01}
+VSR srsrc 0 {7*vdd/30 + 0.01}
+RSD sdsrc sd 1.9k
+RSR srsrc sr 1.9k
 
 * AMPLIFIER AND FEEDBACK
 Xamp inp inn amp ioa vdd 0 opamp

@@ -1,5 +1,6 @@
 lundet rise: output rise for -20 dBm at 4 GHz, code held at 100000
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 
 .param f_rf = 4e9

@@ -1,5 +1,6 @@
 lundet s11: input match and tap of the channel, 1 to 10 GHz
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 
 VDD vdd 0 {vdd}

@@ -1,5 +1,6 @@
 lundet settle: output settling after a step from -40 to -15 dBm at 4 GHz
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 
 .param f_rf = 4e9

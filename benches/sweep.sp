@@ -1,5 +1,6 @@
 lundet sweep: output against power, -40 to -8 dBm in 4 dB steps at 4 GHz
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 
 * STAIRCASES

@@ -1,5 +1,6 @@
 lundet trim: power-up offset search by the logic, then codes at the pins
 .include cells/rfcore.spice
+.include cells/bias_ref.spice
 .include cells/channel.spice
 .include benches/sar_logic.inc
 
