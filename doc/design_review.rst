@@ -4,8 +4,12 @@ Design review
 The plan was reviewed three times before design work, each time by reviewers who had no part in it
 and were given only the specification and the plan. The first review found R1 to R9. A second
 reading of the plan found S1 to S4, and the plan was changed to fix them. The changed plan was then
-reviewed once more, which found N1 to N5. Each finding below was worked as a concrete case, and the
-plan carries its fix unless the table says otherwise.
+reviewed once more, which found N1 to N5. For milestone 0.2 the plan changed again, to lower the
+detector's noise against its signal: the pair moved toward weak inversion, G fell, the op-amp's input
+pair grew, and a noise row, a StrongARM comparator, a loop-gain bench on the bias loop and a centred
+search residual were added. One fresh reviewer, given the specification and that changed plan, found
+P1 to P5 with block decks of its own. Each finding below was worked as a concrete case, and the plan
+carries its fix unless the table says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +143,41 @@ plan carries its fix unless the table says otherwise.
      - tap x gain at most 2.5 at the highest-gain frequency; the ``power`` bench applies -10 dBm at
        1 GHz as well as 4 GHz.
      - ``headroom`` row at four corners.
+   * - P1
+     - The fast corner has the least rise, and the changed plan gave noise figures at tt and slow_hot
+       only. With its sizes the reviewer's decks put 3 sigma at about 11 to 12% of the -26 dBm rise at
+       fast, against 6.6 to 6.9% at tt.
+     - serious
+     - The noise budget is sized at fast. The ``noise`` bench runs at all four corners and prints each
+       block's and the ten largest devices' shares, and the sizes were judged on the fast figure.
+     - ``noise_3sigma`` row at four corners; ``make noise``.
+   * - P2
+     - An op-amp input pair of four to six times the area puts 1.6 to 2.3 pF on INN and INP, and with
+       Rin || Rf the feedback factor loses 35 to 57 degrees at the loop's crossover. Retuning the Miller
+       capacitor cannot hold both the phase margin and the GBW.
+     - serious
+     - Lead capacitors (0.22 pF) across both Rf, which bring the feedback factor's phase back. The
+       difference gain then rolls off near 5 MHz, so the settling row is rerun at both slow corners.
+     - ``phase_margin`` row at four corners; ``settling`` row at both slow corners.
+   * - P3
+     - MD1 at 12/0.75 um and MD2 at 24/1.5 um have the same W/L but not the same threshold, so the tail
+       splits 12.7/26.3 uA at tt, and the pair compresses 8% at -10 dBm at tt and 11 to 13.5% at ss and
+       -10 C, which leaves -0.24 to -0.28 dB of error at -26 dBm after two-point calibration at slow.
+     - serious
+     - All four pair devices at one size (12/0.75 um), so the tail splits evenly. The ``power`` bench
+       prints the compression at -10 dBm against ten times the -20 dBm rise, held by a row of our own.
+     - ``compression`` row at four corners (``power`` bench).
+   * - P4
+     - The changed plan counted on MD1's gate capacitance falling from 41.5 to 32 fF. Measured at
+       4 GHz the new MD1 loads the CS stage with 46 fF, as the first cut's did.
+     - minor
+     - No gain in CS swing or tap is counted on. The rise is taken from the channel's simulation.
+     - ``rise`` row at four corners.
+   * - P5
+     - At ss, -10 C and 1.08 V a longer PMOS input pair needs more source-gate voltage, which would
+       leave about 60 mV across the op-amp's tail and cut its current and GBW at slow.
+     - depends on the tail
+     - The ``pm`` bench now holds SD and SR at the level that the bias loop sets at each corner (7/30
+       of VDD) rather than at 0.3 V, and prints the GBW. At slow the tail keeps 0.28 V and the GBW
+       reads 102 MHz.
+     - ``phase_margin`` row and ``pm.gbw_mhz`` at four corners; ``settling`` row.
