@@ -1,13 +1,25 @@
 PYTHON ?= python3
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
-.PHONY: all setup pytest signoff test demo noise clean
+.PHONY: all setup pytest signoff test demo noise layout picture clean
 
 all: build/sar_trim.vvp
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 build/sar_trim.vvp: rtl/sar_trim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# RF CORE LAYOUT
+layout: build/gds/rfcore.gds
+
+build/gds/rfcore.gds: layout/rfcore.tcl layout/extblock.py
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rfcore.tcl < /dev/null > magic.log 2>&1
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # PYTHON PACKAGES
 setup: build/.setup
@@ -21,7 +33,7 @@ build/.setup: pyproject.toml
 pytest: setup all
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup all
+signoff: setup all layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
