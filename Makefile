@@ -21,6 +21,10 @@ build/gds/rfcore.gds: layout/rfcore.tcl layout/extblock.py
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/rfcore.tcl < /dev/null > magic.log 2>&1
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
+# PICTURE OF THE DRAWN CORE
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/rfcore.gds doc/rfcore_layout.png
+
 # PYTHON PACKAGES
 setup: build/.setup
 

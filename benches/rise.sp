@@ -34,10 +34,12 @@ RSRC emf rfin 50
 .control
 * The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
-save v(vout) v(vref) v(xch.sd) v(xch.sr) v(xch.xcore.xdet.g1) @n.xch.xcore.xdet.xmd1.nsg13_lv_nmos[vth]
+* The pair's gate-source voltage stands in for its Vov, because the extracted core has neither
+* device names to probe for vth nor the inner net G1. At DC, G1 sits at VB through Rg.
+save v(vout) v(vref) v(xch.sd) v(xch.sr) v(xch.vb)
 op
-let vov = v(xch.xcore.xdet.g1) - v(xch.sd) - @n.xch.xcore.xdet.xmd1.nsg13_lv_nmos[vth]
-echo "vov_v = $&vov"
+let vgs = v(xch.vb) - v(xch.sd)
+echo "vgs_v = $&vgs"
 tran 6p $&t_end
 meas tran vout_off avg v(vout) from=0 to=$&t_rf
 meas tran vout_on avg v(vout) from=$&t_avg to=$&t_end

@@ -2,7 +2,8 @@
 
 Each note is a design failure met on the way to the first cut, with its cause and fix. Figures name
 the bench and corner that made them. "Schematic" means the hand-written netlists with estimated wire
-loads; nothing here is drawn or extracted yet.
+loads, and "extracted" means the drawn RF core as Magic extracts it, with the other blocks still
+schematic.
 
 ## Bias: an rsil share alone did not hold the pair's Vov
 
@@ -132,3 +133,32 @@ The plan's port list for `fbnet` has no VSS, so its first cut tied the `rppd` bo
 to node 0 inside the subcircuit. That only works while VSS is node 0 in every bench. `fbnet` now has
 a VSS port after VCM, and `channel` and the `pm` bench connect it. The phase margin at tt (73.4
 degrees) and the rise at fast (12.42 mV) read as before (`signoff sim`, `pm` and `rise`).
+
+## Layout: the first DRC and LVS runs of the drawn core
+
+The RF core is drawn by `layout/rfcore.tcl` on the kit's Magic generators. The first runs of
+`signoff run signoff/lundet_core.toml --only drc,lvs` failed in these ways.
+
+- Our label helper was first called `port`, which replaced Magic's own `port` command. The kit's
+  generators call that command, so 37 of them stopped with "wrong # args". The helper is now `pin`.
+- LVS found ITAIL, VDD and VSS on one net. The tail row's gate tracks (ITAIL and the dummies' VSS)
+  started at the same left end as its source and drain tracks, inside the pair array's channel,
+  where they ran over the pair's VDD and VSS tracks on metal3. They now start at the tail row.
+- M2.b, 33 times in the tail row. On the 12.5 um fingers the nmos generator leaves 0.15 um between
+  the source and drain strips on metal2 and the gate bar. The tail units are drawn with `viasrc 90
+  viadrn 90`, which shortens the strips, and every drop now starts at the device's centre.
+- M2.b and M3.b notches. Via landings 0.32 um wide on 0.2 um stubs and 0.3 um tracks left steps of
+  0.01 to 0.06 um, and the gate stubs ran beside the landings of the gate bar's vias. Where a wire of
+  each level covers a via, only the cut is drawn now, tracks and straps are 0.32 um wide, and the gate
+  stub starts with a bar that covers those landings.
+- M2.d, where a via1 and via2 stack ties a substrate strip to its VSS track. With 0.2 um cuts the
+  metal2 landing had 0.10 um2 against 0.144 um2. These stacks use 0.3 um cuts.
+- V2.b and V2.c1. RL had vias of its own on the D track next to M1's drain drops, and R3's lead
+  ended at its via's centre. RL's lead now joins the drain drops on metal2, and R3's lead runs past
+  the via.
+
+The `rise` bench then stopped on the extracted core, because it probed the vth of the pair's device
+by name and the extracted netlist renumbers its devices. The inner net `xch.xcore.xdet.g1` was not
+found either, since the extracted core names it `xdet_g1`. The bench now prints the pair's
+gate-source voltage at the operating point from VB and SD (`rise.vgs_v`), which works on both
+netlists because G1 sits at VB through Rg at DC.
