@@ -7,15 +7,20 @@ set m1_w 1.65;   set m1_l 0.13;  set m1_nf 36   ;# finger width of cs_amp XM1
 set mb_w 1.65;   set mb_l 0.13
 set rl_w 6.0;    set rl_l 8.326
 set rb_w 0.5;    set rb_l 3.6
-set cbig_w 25.8                       ;# XCDEC, XCC, XCSD and XCSR
+set cdec_w 25.8
+set cc_w 25.8;   set cs_w 25.8        ;# det_core XCC, XCSD and XCSR
 set rg_w 0.5;    set rg_l 15.47
 set pair_w 4.0;  set pair_l 1.5; set pair_units 2   ;# units per device, an even count
-set tail_w 25.0; set tail_l 1.2; set tail_units 4; set tail_fingers 2
+set tail_w 25.0; set tail_l 1.2; set tail_units 4; set tail_fingers 2   ;# units per tail, an even count
 
 # GRID
 set pitch 0.6                         ;# track pitch on metal3
 set gap 0.6                           ;# between devices in an array
-set cap_y 36.0                        ;# lower edge of the capacitor row
+set pair_y 18.5
+set tail_y 10.7
+set row_h [expr {8 * $pitch + $pair_w / $pair_units + 1.8}]
+set tail_h [expr {6 * $pitch + $tail_w / $tail_fingers + 2.0}]
+set cap_y [expr {max(36.0, $pair_y + $pair_units * $row_h + 0.3, $tail_y + $tail_h + 1.0)}]
 
 random seed 1
 load rfcore -silent
@@ -143,7 +148,6 @@ lead $r3_x $r3_top 35.8 $r3_w
 stack 2 5 $r3_x 35.3 0.7
 rect m5 [expr {$r3_x - 0.5}] 34.9 [expr {$r3_x + 0.5}] [expr {$cap_y + 2.0}]
 
-
 # RAILS AND TRACKS
 set rail_y 0.6
 set vdd_y 9.5
@@ -166,7 +170,6 @@ foreach x [dict get $m1 strips] {
 }
 rise $m1 $a_y
 track 22.6 $m1_x2 $a_y
-track 24.5 54.0 $d_y
 
 # The source track rides on the substrate tie and drops to the rail at its left end.
 lassign [dict get $mb strips] mb_s mb_d
@@ -205,9 +208,8 @@ lead $rl_x $rl_bot [expr {$vdd_y - 0.15}] $rl_w
 for {set i -2} {$i <= 2} {incr i} {cut 2 [expr {$rl_x + $i * 1.2}] $vdd_y}
 
 # decoupling capacitor, VBCS on its top plate
-lassign [cap xcs_xcdec 24.0 $cap_y $cbig_w] cdec_x cdec_y
-set big [expr {$cbig_w / 2.0 + 0.6}]
-set vbcs_x 49.35
+lassign [cap xcs_xcdec 24.0 $cap_y $cdec_w] cdec_x cdec_y
+set vbcs_x [expr {$cdec_x + $cdec_w / 2.0 - 1.05}]
 track [expr {$r3_x - 0.3}] [expr {$vbcs_x + 0.5}] $vbcs_y
 stack 3 6 $vbcs_x $vbcs_y 0.7
 rect m6 [expr {$vbcs_x - 0.85}] [expr {$vbcs_y - 0.8}] [expr {$vbcs_x + 0.85}] [expr {$cap_y + 1.5}]
@@ -217,15 +219,19 @@ strap 25.5 [expr {$vss_y - 0.2}] 35.3
 cut 3 25.5 $vss_y
 
 # D up to the coupling capacitor
-lassign [cap xdet_xcc 52.0 $cap_y $cbig_w] cc_x cc_y
-stack 3 6 53.6 $d_y 0.7
-rect m6 52.8 [expr {$d_y - 0.8}] 54.5 [expr {$cap_y + 1.5}]
+set cc_x1 [expr {$cdec_x + $cdec_w / 2.0 + 1.6}]
+lassign [cap xdet_xcc $cc_x1 $cap_y $cc_w] cc_x cc_y
+set d_x [expr {$cc_x1 + 1.65}]
+track 24.5 [expr {$d_x + 0.4}] $d_y
+stack 3 6 $d_x $d_y 0.7
+rect m6 [expr {$d_x - 0.85}] [expr {$d_y - 0.8}] [expr {$d_x + 0.85}] [expr {$cap_y + 1.5}]
 
 # GATE RESISTOR
-lassign [res xdet_xrg 55.0 18.5 $rg_w $rg_l] rg_x rg_top rg_bot
-lead $rg_x $rg_top 35.6 $rg_w
-stack 2 5 $rg_x 35.3 0.7
-rect m5 [expr {$rg_x - 0.4}] 34.9 [expr {$rg_x + 0.4}] [expr {$cap_y + 1.0}]
+lassign [res xdet_xrg [expr {$d_x + 1.4}] 18.5 $rg_w $rg_l] rg_x rg_top rg_bot
+set g1_y [expr {$rg_top + 0.62}]
+lead $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
+stack 2 5 $rg_x $g1_y 0.7
+rect m5 [expr {$rg_x - 0.4}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$cap_y + 1.0}]
 lead $rg_x $rg_bot 17.45 $rg_w
 cut 2 $rg_x 17.6
 
@@ -234,16 +240,14 @@ cut 2 $rg_x 17.6
 # row below, so the four share one centroid.
 set unit_w [expr {$pair_w / $pair_units}]
 set unit_pitch [expr {$pair_l + 0.68 + $gap}]
-set pair_x [expr {$rg_x + 2.25}]
-set pair_y 18.5
-set pair_end [expr {$pair_x + 6 * $unit_pitch - $gap}]
+set pair_x [expr {$rg_x + 2.6}]
 set devices {{xdet_xmd1 VDD SD G1} {xdet_xmd2 VDD SD VB} {xdet_xmr1 VDD SR VB} {xdet_xmr2 VDD SR VB}}
+set pair_end [expr {$pair_x + ([llength $devices] + 2) * $unit_pitch - $gap}]
 set dummy {xdet_dummy VSS VSS VSS_GATE}
 set below {VSS VDD SR SD}
 set above {G1 VB VSS_GATE}
-set left {G1 VB}
+set left {VB G1}
 set right {VDD SD SR VSS}
-set row_h [expr {(1 + [llength $below] + [llength $above]) * $pitch + $unit_w + 1.8}]
 for {set r 0} {$r < $pair_units} {incr r} {
     set base [expr {$pair_y + $r * $row_h}]
     set tracks {}
@@ -289,8 +293,8 @@ for {set r 0} {$r < $pair_units} {incr r} {
 set pair_top [expr {[dict get $top_tracks VSS_GATE] + 0.2}]
 
 # gate straps, G1 up to the resistor head and VB down to its foot
-strap $strap_x(G1) $pair_y [expr {$rg_top + 0.7}]
-rect m4 $rg_x [expr {35.3 - 0.15}] $strap_x(G1) [expr {35.3 + 0.15}]
+strap $strap_x(G1) $pair_y [expr {max($g1_y + 0.16, [dict get $top_tracks G1] + 0.2)}]
+rect m4 $rg_x [expr {$g1_y - 0.16}] $strap_x(G1) [expr {$g1_y + 0.16}]
 strap $strap_x(VB) 17.4 [expr {[dict get $top_tracks VB] + 0.2}]
 track [expr {$rg_x - 0.2}] [expr {$strap_x(VB) + 0.2}] 17.6
 cut 3 $strap_x(VB) 17.6
@@ -301,8 +305,7 @@ pin VB m4 $strap_x(VB) 18.0
 # in mirror order, so each tail centres on the diode.
 set tail_finger_w [expr {$tail_w / $tail_fingers}]
 set tail_pitch [expr {$tail_fingers * ($tail_l + 0.38) + 0.3 + $gap}]
-set tail_x 77.5
-set tail_y 10.7
+set tail_x [expr {$strap_x(VSS) + 1.5}]
 set half {}
 for {set i 0} {$i < $tail_units} {incr i} {
     lappend half [expr {$i % 2 ? {xdet_xtr SR ITAIL} : {xdet_xtd SD ITAIL}}]
@@ -360,9 +363,11 @@ pin SD m4 $strap_x(SD) [expr {$pair_y + 1.0}]
 pin SR m4 $strap_x(SR) [expr {$pair_y + 1.0}]
 
 # HOLD CAPACITORS
-lassign [cap xdet_xcsd 80.0 $cap_y $cbig_w] csd_x csd_y
-lassign [cap xdet_xcsr 108.0 $cap_y $cbig_w] csr_x csr_y
-foreach strip_x [list [expr {$csd_x - $cbig_w / 2.0 + 0.85}] [expr {$csr_x + $cbig_w / 2.0 - 0.85}]] net {SD SR} {
+set csd_x1 [expr {$cc_x + $cc_w / 2.0 + 1.6}]
+lassign [cap xdet_xcsd $csd_x1 $cap_y $cs_w] csd_x csd_y
+lassign [cap xdet_xcsr [expr {$csd_x1 + $cs_w + 2.2}] $cap_y $cs_w] csr_x csr_y
+set big [expr {$cs_w / 2.0 + 0.6}]
+foreach strip_x [list [expr {$csd_x - $cs_w / 2.0 + 0.85}] [expr {$csr_x + $cs_w / 2.0 - 0.85}]] net {SD SR} {
     set y [dict get $tracks $net]
     if {$net eq "SR"} {track $x2 [expr {$strip_x + 0.5}] $y}
     via 3 $strip_x $y 0.3
