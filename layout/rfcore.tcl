@@ -18,7 +18,7 @@ set pitch 0.6                         ;# track pitch on metal3
 set gap 0.6                           ;# between devices in an array
 set pair_y 18.5
 set tail_y 10.7
-set row_h [expr {8 * $pitch + $pair_w / $pair_units + 1.8}]
+set row_h [expr {9 * $pitch + $pair_w / $pair_units + 1.8}]
 set tail_h [expr {6 * $pitch + $tail_w / $tail_fingers + 2.0}]
 set cap_y [expr {max(36.0, $pair_y + $pair_units * $row_h + 0.3, $tail_y + $tail_h + 1.0)}]
 
@@ -152,7 +152,7 @@ rect m5 [expr {$r3_x - 0.5}] 34.9 [expr {$r3_x + 0.5}] [expr {$cap_y + 2.0}]
 set rail_y 0.6
 set vdd_y 9.5
 set vbcs_y 20.0
-set d_y 28.6
+set d_y 28.0
 set vss_y 29.2
 set a_y 33.0
 set ibcs_y [expr {$d_y - $pitch}]
@@ -160,12 +160,21 @@ lead $r3_x $r3_bot [expr {$vbcs_y - 0.16}] $r3_w
 cut 2 $r3_x $vbcs_y
 
 # CS STAGE
-set m1 [mos xcs_xm1 24.5 30.0 $m1_w $m1_l $m1_nf]
+# Only the drains of XM1 are lifted to metal2. Its sources stay on metal1 down to the substrate
+# tie, because metal2 on both sides of every finger put about 25 fF on D.
+set m1 [mos xcs_xm1 24.5 30.0 $m1_w $m1_l $m1_nf viadrn 0 viasrc 80]
 set mb [mos xcs_xmb 44.5 30.0 $mb_w $mb_l 1]
 set m1_x2 [dict get $m1 x2]
 set k 0
 foreach x [dict get $m1 strips] {
-    drop $x [dict get $m1 bottom] [expr {$k % 2 ? $d_y : $vss_y}]
+    if {$k % 2} {
+        drop $x [dict get $m1 bottom] $d_y
+    } else {
+        rect m1 [expr {$x - 0.16}] [expr {$vss_y - 0.16}] [expr {$x + 0.16}] [dict get $m1 bottom]
+        via 1 $x $vss_y 0.2
+        rect m2 [expr {$x - 0.16}] [expr {$vss_y - 0.23}] [expr {$x + 0.16}] [expr {$vss_y + 0.23}]
+        cut 2 $x $vss_y
+    }
     incr k
 }
 rise $m1 $a_y
@@ -221,7 +230,7 @@ cut 3 25.5 $vss_y
 # D up to the coupling capacitor
 set cc_x1 [expr {$cdec_x + $cdec_w / 2.0 + 1.6}]
 lassign [cap xdet_xcc $cc_x1 $cap_y $cc_w] cc_x cc_y
-set d_x [expr {$cc_x1 + 1.65}]
+set d_x [expr {$cc_x1 + 4.0}]                ;# away from the VBCS strip on TopMetal1
 track 24.5 [expr {$d_x + 0.4}] $d_y
 stack 3 6 $d_x $d_y 0.7
 rect m6 [expr {$d_x - 0.85}] [expr {$d_y - 0.8}] [expr {$d_x + 0.85}] [expr {$cap_y + 1.5}]
@@ -240,16 +249,25 @@ cut 2 $rg_x 17.6
 # row below, so the four share one centroid.
 set unit_w [expr {$pair_w / $pair_units}]
 set unit_pitch [expr {$pair_l + 0.68 + $gap}]
-set pair_x [expr {$rg_x + 2.6}]
+set pair_x [expr {$rg_x + 3.0}]
 set devices {{xdet_xmd1 VDD SD G1} {xdet_xmd2 VDD SD VB} {xdet_xmr1 VDD SR VB} {xdet_xmr2 VDD SR VB}}
 set pair_end [expr {$pair_x + ([llength $devices] + 2) * $unit_pitch - $gap}]
 set dummy {xdet_dummy VSS VSS VSS_GATE}
 set below {VSS VDD SR SD}
-set above {G1 VB VSS_GATE}
-set left {VB G1}
+set above {VB VSS_GATE - G1}
+set left {VB - G1}
 set right {VDD SD SR VSS}
+set i 1
+foreach net $left {set strap_x($net) [expr {$pair_x - $i * $pitch}]; incr i}
+set i 1
+foreach net $right {set strap_x($net) [expr {$pair_end + $i * $pitch}]; incr i}
+
+# G1 loads D through Cc, so its tracks keep a spare track from their neighbours and every
+# track ends at the last device or strap on its net.
 for {set r 0} {$r < $pair_units} {incr r} {
     set base [expr {$pair_y + $r * $row_h}]
+    set span [dict create VSS [expr {$pair_x - 0.6}] VSS_GATE $strap_x(VSS)]
+    foreach net [concat $left $right] {dict lappend span $net $strap_x($net)}
     set tracks {}
     set i 0
     foreach net $below {dict set tracks $net [expr {$base + $i * $pitch}]; incr i}
@@ -267,25 +285,21 @@ for {set r 0} {$r < $pair_units} {incr r} {
         drop $x_drain [dict get $m bottom] [dict get $tracks $drain]
         drop $x_source [dict get $m bottom] [dict get $tracks $source]
         rise $m [dict get $above_y $gate]
+        dict lappend span $drain $x_drain
+        dict lappend span $source $x_source
+        dict lappend span $gate [dict get $m cx]
         incr column
     }
     set tracks [dict merge $tracks $above_y]
-    set x1 [expr {$pair_x - ([llength $left] + 1) * $pitch}]
-    set x2 [expr {$pair_end + ([llength $right] + 1) * $pitch}]
-    dict for {net y} $tracks {track $x1 $x2 $y}
+    dict for {net y} $tracks {
+        if {$net eq "-"} continue
+        set xs [lsort -real [dict get $span $net]]
+        track [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $y
+    }
     ptap [expr {$pair_x - 0.9}] [expr {$pair_end + 0.3}] [dict get $tracks VSS]
     stack 1 3 [expr {$pair_x - 0.6}] [dict get $tracks VSS] 0.3
-    set i 1
-    foreach net $left {
-        set strap_x($net) [expr {$pair_x - $i * $pitch}]
-        cut 3 $strap_x($net) [dict get $tracks $net]
-        incr i
-    }
-    set i 1
-    foreach net $right {
-        set strap_x($net) [expr {$pair_end + $i * $pitch}]
-        cut 3 $strap_x($net) [dict get $tracks $net]
-        incr i
+    foreach net [concat $left $right] {
+        if {$net ne "-"} {cut 3 $strap_x($net) [dict get $tracks $net]}
     }
     cut 3 $strap_x(VSS) [dict get $tracks VSS_GATE]
     set top_tracks $tracks
