@@ -38,6 +38,19 @@ comparator (a StrongARM variant whose input pair and latch have separate tails, 
 at an input common mode of VDD/3) and the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
 VCM.
 
+## Layout
+
+The RF core (`rfcore`: the T-coil's resistors and capacitors, the CS stage and the detector core)
+is drawn by `layout/rfcore.tcl` on Magic's SG13G2 device generators, and `make layout` writes
+`build/gds/rfcore.gds`. The inductor stays a lumped model. The detector pair and its replica share
+one common-centroid array with dummies, and the two tails are interleaved around their diode. The
+core measures 8595 um2 and carries 262 fF of extracted wiring capacitance. It passes DRC and LVS,
+and its own S11 row on the extracted netlist, but on the extracted core the channel misses the rise
+at fast and the tap at fast and slow_hot (`doc/design_notes.md`). The picture is made by
+`make picture` from that GDS.
+
+![Drawn RF core](doc/rfcore_layout.png)
+
 ## Pins
 
 | pin | direction | function |
@@ -80,7 +93,7 @@ kit's resistor and MIM corners.
 | channel | >= 0.1 mV between levels | 1.60 mV (fast), 2.75 mV at tt | four corners | schematic |
 | tap_min, tap_max (own rows) | 0.42 to 0.58 over 1 to 6 GHz | 0.449 (fast) to 0.580 (slow_hot) | four corners | schematic |
 | headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 252 mV (slow) | four corners | schematic |
-| core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -18.2 dB (slow_hot) | four corners | schematic; pending until drawn |
+| core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -18.5 dB (fast) | four corners | extracted (`signoff run signoff/lundet_core.toml`) |
 | cal_error, model_match | +-0.5 dB | not built | | model, pending |
 
 The detector's noise is an estimate from `.noise` (`make noise`, schematic): a 10 us average has a
@@ -94,8 +107,8 @@ while the CS gain falls with frequency. The curve below is the sweep at tt, made
 
 ![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)
 
-What is not built yet (the drawn core, the model, the
-logic's own bench and flow, three planted faults) is listed in `signoff/pending`, which CI prints.
+What is not built yet (the model, the logic's own bench and flow, two planted faults) is listed in
+`signoff/pending`, which CI prints.
 
 ## Use
 
@@ -106,6 +119,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   prints a table and writes `build/demo/table.md` and `build/demo/sweep_tt.png`.
 - `make test` runs the tests as CI does: the Python tests, then `signoff run` on each configuration
   in `signoff/`. `.ci/run` calls it, and prints `signoff/pending` and its own wall time.
+- `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
+  renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
 - `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
@@ -121,8 +136,9 @@ with numpy, scikit-rf, pytest and matplotlib.
 |---|---|
 | `cells/` | one block a file: `tcoil`, `cs_amp`, `det_core`, `rfcore`, `bias_ref`, `opamp`, `fbnet`, `trim_dac`, `comparator`, the top `channel`, and the lumped `inductor` model |
 | `rtl/sar_trim.sv` | the offset search |
+| `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
 | `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `demo.py` |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes), `sweep_tt.png` (made by `make demo`) |
+| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes), `sweep_tt.png` (made by `make demo`), `rfcore_layout.png` (made by `make picture`) |

@@ -162,3 +162,39 @@ by name and the extracted netlist renumbers its devices. The inner net `xch.xcor
 found either, since the extracted core names it `xdet_g1`. The bench now prints the pair's
 gate-source voltage at the operating point from VB and SD (`rise.vgs_v`), which works on both
 netlists because G1 sits at VB through Rg at DC.
+
+## Layout: the drawn core's wiring takes the rise at fast and the tap out of their rows
+
+The estimated wire loads of the schematic were 10 fF on A, 8 fF on D and none on G1. Magic's
+extraction of the first DRC- and LVS-clean core gave 44 fF on D (34 fF of it to VSS) and 27 fF on
+G1 (10 fF of it to VB). G1 loads D directly, because Cc is 1 pF. The rise at fast fell from 13.5 mV
+on the schematic to 8.1 mV on the extracted core (`signoff sim signoff/lundet.toml rise`, fast,
+`--schematic` against the default). The schematic runs here have no wire loads in `rfcore`.
+
+Two changes to the drawing recovered part of it.
+
+- XM1's sources now stay on metal1 (`viadrn 0`) and reach the substrate tie through short stubs.
+  With metal2 on both sides of every one of the 36 fingers, each drain strip ran between two VSS
+  strips on two levels. D to VSS fell from 34 to 22 fF.
+- The G1 tracks of the pair array keep a spare track from their neighbours, its strap keeps a spare
+  strap from VB's, and every track now ends at the last device or strap on its net. G1 to VB fell
+  from 10 to 1.2 fF.
+
+The core now carries 32 fF on D, 19 fF on G1 (14 fF of it to VSS) and 17 fF on A, of which 2.3 fF
+is to D inside XM1. An AC probe of the core alone at tt puts the gain from A to D at 4 GHz at 3.13
+against 3.64 on the schematic. The rows below are run on the extracted core, with the other blocks
+as schematics.
+
+| row | limit | schematic | extracted |
+|---|---|---|---|
+| rise, tt | >= 12 mV | 23.06 mV | 15.58 mV |
+| rise, fast | >= 12 mV | 13.47 mV | 9.03 mV |
+| tap_min, fast | >= 0.42 | 0.461 | 0.418 |
+| tap_max, slow_hot | <= 0.58 | 0.590 | 0.585 |
+| s11, fast | <= -10 dB | -18.4 dB | -18.7 dB |
+
+Without the core's wire loads the schematic misses tap_max at slow_hot as well, so that row was met
+only through the 10 fF estimate at A. We expect most of what is left to sit inside XM1's finger
+array and on Cc's bottom plate, but we have not split it by shape. The drawing alone will not close
+the rise at fast. The T-coil has to be centred again on the extracted load at A, and the CS stage
+needs back the gain it loses at D and G1. Neither change has been made.
