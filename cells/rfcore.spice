@@ -5,5 +5,4 @@ XTCOIL RFIN B A VBCS VSS tcoil
 XCS A D IBCS VBCS VDD VSS cs_amp
 XDET D VB ITAIL SD SR VDD VSS det_core
 
-
 .ends rfcore
