@@ -6,8 +6,8 @@ Xlevel level tap amp otatail pbias vdd 0 level_amp
 
 * NEXT STAGES
 XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u         ; cs_amp bias device
-XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:3
-XMtail sd itail 0 0 sg13_lv_nmos w=72u l=6u ng=12
+XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:4
+XMtail sd itail 0 0 sg13_lv_nmos w=96u l=6u ng=16
 XMpair vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4      ; MD2
 XMpairb vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4     ; MD1 through Rg
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; op-amp bias diode

@@ -20,7 +20,7 @@ XMsense kick nbias VSS VSS sg13_lv_nmos w=1u l=1u
 XMkick pbias kick VSS VSS sg13_lv_nmos w=1u l=1u
 
 * SOURCED OUTPUTS
-XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4     ; 9.7 uA, 1:3 in det_core
+XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=6u l=2u ng=3     ; 7.3 uA, 1:4 in det_core
 XMcs IBCS pbias VDD VDD sg13_lv_pmos w=42u l=2u ng=21      ; 50 uA
 
 * VCM AND LEVEL DIVIDER

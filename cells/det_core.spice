@@ -16,7 +16,7 @@ XMR1 VDD VB SR VSS sg13_lv_nmos w=12u l=0.75u ng=4
 XMR2 VDD VB SR VSS sg13_lv_nmos w=12u l=0.75u ng=4
 
 * TAILS
-* Each tail is three units of the diode, 29 uA. Below 39 uA the pair moves deeper into weak
+* Each tail is four units of the diode, 29 uA. Below 39 uA the pair moves deeper into weak
 * inversion and its flicker falls against delta; it also compresses more at -10 dBm (about 9%
 * at ss and -10 C), which is where we stopped. The long units keep the tails' gm under the
 * pair's, so less of their flicker current reaches SD and SR.
@@ -24,9 +24,11 @@ XTB ITAIL ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4   ; W/L 4 for headroom, 144
 XTD1 SD ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 XTD2 SD ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 XTD3 SD ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
+XTD4 SD ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 XTR1 SR ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 XTR2 SR ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 XTR3 SR ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
+XTR4 SR ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4
 
 * SOURCE HOLD
 XCSD SD VSS cap_cmim w=25.8u l=25.8u     ; 1 pF, Cs/(2gm) = 1.5 ns
