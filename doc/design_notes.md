@@ -1,7 +1,7 @@
 # Design notes
 
-Each note is a design failure met on the way to the first cut, with its cause and fix. Figures name
-the bench and corner that made them. "Schematic" means the hand-written netlists with estimated wire
+Each note is a design failure met on the way, with its cause and fix. Figures name the bench and
+corner that made them. "Schematic" means the hand-written netlists with estimated wire
 loads, and "extracted" means the drawn RF core as Magic extracts it, with the other blocks still
 schematic.
 
@@ -106,6 +106,88 @@ budget allowed 3 sigma of 8% of the rise, so the noise at the pair must fall by 
 against the signal, which means roughly nine times the pair's area at the same Vov and current, and
 a CS stage that can drive the larger gate. The row stays pending until the model and that resizing
 are done. We did not check here that the `rppd` resistors make thermal noise in `.noise`.
+
+## Noise: the op-amp and the pair's operating point set the floor
+
+The `noise` bench now writes ngspice's per-device output spectra and `lundet/noise.py` weights each
+by the 10 us window, so every block and device gets its share of the variance at VOUT (flicker from
+1 Hz, RF off). The figure judged is 3 sigma of one 10 us reading over the rise at -26 dBm. On the
+first cut (`make noise`, schematic) it was 24.8% at tt, 30.4% at slow_hot and 32.0% at 6 GHz and tt:
+
+| share of variance, first cut | tt | slow_hot |
+|---|---|---|
+| op-amp (its PMOS input pair) | 43.5% (37.0%) | 43.8% (37.6%) |
+| pair MD1, MD2, MR1, MR2 | 35.5% | 36.0% |
+| tails | 19.0% | 18.3% |
+| fbnet, trim DAC, the rest | 2.0% | 1.9% |
+
+The row of our own asks for 8% at every corner. Three attempts were recorded, each run with
+`signoff sim signoff/lundet.toml noise` on the schematic:
+
+- Attempt 1: pair MD1 and MR1 at 12/0.75 um and MD2 and MR2 at 24/1.5 um (39 uA a tail), tails of
+  12/3 um units, G lowered from 15 to 10.7, op-amp unchanged. 8.83% at tt and 13.98% at fast. The
+  op-amp now held 75% of the variance. The review of the changed plan (P1 to P3) showed that fast is
+  the worst corner and that the mixed lengths split the tail unevenly, so the pair was changed again.
+- Attempt 2: all four pair devices at 12/0.75 um with 29 uA a tail, an op-amp input pair of
+  192/2 um (eight times the area) with 16/8 um loads, lead capacitors across Rf, G of 8.9. 5.06% at
+  tt, 6.31% at slow_hot and 8.03% at fast. Rin's thermal noise (15 kohm) was now 11% of the variance.
+- Attempt 3: the feedback network at half the impedance (Rin 7.5 kohm, Rf 75 kohm, a DAC unit of
+  40 nA to keep the 3 mV step) and tail units of 24/6 um. 4.66% at tt, 3.63% at slow, 5.87% at
+  slow_hot and 7.30% at fast; at 6 GHz 5.99, 4.75, 7.86 and 9.17%. The row is met on the schematic.
+  The tails were then split into four units a side, as the layout wants, with the same current.
+
+| share of variance, attempt 3 | tt | slow_hot |
+|---|---|---|
+| pair, 15.5% each device | 62.0% | 61.6% |
+| op-amp (its input pair) | 26.1% (21.2%) | 26.5% (21.6%) |
+| tails | 3.6% | 3.8% |
+| fbnet | 6.4% | 6.5% |
+| trim DAC, bias | 1.8% | 1.6% |
+
+The pair now dominates, and its share cannot fall much further without more compression (next
+note). The figure on the extracted core is what the CI run judges; see the README.
+
+## Detector: the pair near weak inversion compresses at -10 dBm
+
+Moving the pair toward weak inversion raised I''/I' and so the delta for a given gate swing, and
+this is what brought the noise down. The same curvature makes the rise at -10 dBm fall short of ten
+times the -20 dBm rise. The `power` bench prints this shortfall: 14.2% at slow with a 29 uA tail
+(attempt 3, schematic), where the first cut's strong-inversion pair gave 1.4% at tt. Block runs of the pair
+alone (ideal tails, a 370 ohm source) showed that noise and compression trade along one curve over
+sizes from 12/0.75 to 24/0.75 um and tails from 20 to 39 uA: less noise always costs more
+compression. By a quadratic fit, the error after two-point calibration at -24 and -12 dBm is about
+0.39 times the compression at both ends of the range, about 0.24 dB at slow, so the noise and the
+compression must share the 0.5 dB of the cal_error row. That row belongs to the model, which is not
+built yet, so the compression is printed at every corner (row `compression`, no limit) rather than
+held by a limit of its own.
+
+## Detector: mixed lengths split the tail unevenly
+
+Attempt 1 gave MD2 and MR2 the W/L of MD1 at four times the area, for flicker. A 1.5 um device has a
+lower threshold than a 0.75 um one in this process, so MD2 took 26 of the 39 uA and MD1 13 uA
+(block run at tt), and the pair compressed 11 to 13.5% at ss and -10 C. All four devices now have one
+size.
+
+## Op-amp: a large input pair took the phase margin
+
+A larger input pair puts its gate capacitance on INN and INP (the review measured 1.56 pF at
+96/2 um), and with Rin || Rf it makes a pole near the loop's crossover. Block runs of the op-amp and
+fbnet at a G of 8.9 with a 96/2 um pair and no lead capacitors gave 32 to 40 degrees over the
+corners, and retuning the Miller capacitor alone could not hold both 60 degrees and the GBW. Lead
+capacitors across both Rf (0.44 pF, with Rf of 75 kohm) cancel that pole. The `pm` bench reads 67.4
+to 78.6 degrees with GBW 64 to 102 MHz (schematic, four corners), and the difference gain rolls off
+near 5 MHz. The `pm` bench now holds SD at the level that the bias loop sets at each corner instead
+of 0.3 V, because at slow the op-amp's tail has least headroom there.
+
+## Feedback network: the reference side's current offsets VREF
+
+The reference side of the difference amplifier returns to VCM, whose 20 kohm Thevenin resistance is
+part of Rf. The DC current from VCM through that side to SD (about 0.1 V over 82.5 kohm) lowers
+VREF, the node the comparator and the ADC see, by about 26 to 29 mV over the corners (by hand from
+the `power` and `rise` operating points), while VOUT's zero
+stays at the unloaded VDD/3. The search trims this out, and it is the larger part of the untrimmed
+offset (`trim` at tt, schematic: +35 to +44 mV over two seeds). It takes about 40% of the trim range
+of +-96 mV. Halving the network's impedance for noise doubled it.
 
 ## Comparator: a plain StrongARM missed the 1 mV offset budget
 
