@@ -1,39 +1,39 @@
 .subckt comparator INP INN CLK OUT VDD VSS
 
 * INPUT FILTERS
-* Both inputs see the same series R and shunt C, so kickback meets equal impedances
-* although VOUT and VCM have very different drive.
-XRp INP inp_f VSS rppd w=0.5u l=97.2u                  ; 50 kohm
+* Each strobe moves both filter capacitors by up to 0.1 V in common mode. INP gets an
+* extra 20 kohm, equal to VCM's Thevenin resistance, so both sides recover with the same
+* time constant and the kick leaves no difference behind. INP must therefore be the
+* low-impedance input.
+XRp INP inp_s VSS rppd w=0.5u l=38.9u                  ; 20 kohm
+XRp2 inp_s inp_f VSS rppd w=0.5u l=97.2u               ; 50 kohm
 XRn INN inn_f VSS rppd w=0.5u l=97.2u
-XCp inp_f VSS cap_cmim w=25.8u l=25.8u                 ; 1 pF, 50 ns with the series R
+XCp inp_f VSS cap_cmim w=25.8u l=25.8u                 ; 1 pF, 70 ns with the series R
 XCn inn_f VSS cap_cmim w=25.8u l=25.8u
 
 * STROBE
 XMcn clkb CLK VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMcp clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 
-* INTEGRATING INPUT STAGE
-* The input common mode leaves a PMOS pair in saturation only while its drains stay below
-* about 0.8 V, so the drains drive NMOS gates that act near 0.4 V, not a PMOS latch stacked on top.
-XMt tail clkb VDD VDD sg13_lv_pmos w=2u l=0.5u
+* PREAMPLIFIER
+* A PMOS pair integrates onto xp and xn from VSS. The StrongARM's input pair sees them
+* only once they pass its threshold, about 0.4 V, while the PMOS pair is still saturated.
+XMt tail clkb VDD VDD sg13_lv_pmos w=1u l=1u
 XM1 xp inp_f tail VDD sg13_lv_pmos w=64u l=1u ng=8      ; 64 um2 each, sigma(dVt) 0.4 mV
 XM2 xn inn_f tail VDD sg13_lv_pmos w=64u l=1u ng=8
 XMr1 xp clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMr2 xn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 
-* LATCH
-XM9 ta xn fa VSS sg13_lv_nmos w=12u l=2u ng=2           ; 24 um2 each behind a gain of about 5
-XM10 tb xp fb VSS sg13_lv_nmos w=12u l=2u ng=2
-* The long M9 and M10 leak at fast and 85 C, so short footers stack with them in reset.
-XMf1 fa CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
-XMf2 fb CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+* STRONGARM
+XMs stail CLK VSS VSS sg13_lv_nmos w=4u l=0.13u
+XM9 ta xn stail VSS sg13_lv_nmos w=12u l=2u ng=2        ; 24 um2 each behind a gain of 6 to 17
+XM10 tb xp stail VSS sg13_lv_nmos w=12u l=2u ng=2
 XM7 outa outb ta VSS sg13_lv_nmos w=4u l=0.5u
 XM8 outb outa tb VSS sg13_lv_nmos w=4u l=0.5u
 XM5 outa outb VDD VDD sg13_lv_pmos w=2u l=0.5u
 XM6 outb outa VDD VDD sg13_lv_pmos w=2u l=0.5u
 XMr3 outa CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMr4 outb CLK VDD VDD sg13_lv_pmos w=1u l=0.13u
-* Precharging ta and tb leaves no trace of the last decision on the latch sources.
 XMr5 ta CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 XMr6 tb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
@@ -71,6 +71,7 @@ XCw4 outb VSS cparasitic c=2f
 XCw5 tail VSS cparasitic c=2f
 XCw7 ta VSS cparasitic c=1f
 XCw8 tb VSS cparasitic c=1f
+XCw9 stail VSS cparasitic c=1f
 XCw6 clkb VSS cparasitic c=3f
 
 .ends
