@@ -28,7 +28,7 @@ lundet channel: power-up search by the logic, then off, -30, -20 and -10 dBm at 
 .csparam t_10_to = {t_rf + 2*t_level + t_burst}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision done channel
 CLOAD vout 0 2p
 
 * RF SOURCE

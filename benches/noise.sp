@@ -13,7 +13,7 @@ lundet noise: sigma of a 10 us average at VOUT, beside the -26 dBm rise
 .csparam t_avg = {t_stop - 25n}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

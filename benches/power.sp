@@ -14,7 +14,7 @@ lundet power: supply power and output headroom with -10 dBm at 4 GHz
 .csparam supply = {vdd}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

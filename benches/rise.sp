@@ -13,7 +13,7 @@ lundet rise: output rise for -20 dBm at 4 GHz, code held at 100000
 .csparam t_avg = {t_stop - 25n}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

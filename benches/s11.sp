@@ -3,7 +3,7 @@ lundet s11: input match and tap of the channel, 1 to 10 GHz
 .include cells/channel.spice
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

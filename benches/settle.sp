@@ -13,7 +13,7 @@ lundet settle: output settling after a step from -40 to -15 dBm at 4 GHz
 .csparam t_final = {t_stop - 100n}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

@@ -16,7 +16,7 @@ lundet sweep: output against power, -40 to -8 dBm in 4 dB steps at 4 GHz
 .csparam t_width = {t_level}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision vdd channel
 CLOAD vout 0 2p
 
 * CODE AND STROBE HELD

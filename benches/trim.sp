@@ -25,7 +25,7 @@ lundet trim: power-up offset search by the logic, then codes at the pins
 .csparam t_read33 = {t_ovr + 4*t_hold - 100n}
 
 VDD vdd 0 {vdd}
-XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision channel
+XCH vdd 0 rfin vout vref c5 c4 c3 c2 c1 c0 strobe decision done channel
 CLOAD vout 0 2p
 
 * RF OFF

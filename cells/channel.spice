@@ -1,4 +1,4 @@
-.subckt channel VDD VSS RFIN VOUT VREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DECISION
+.subckt channel VDD VSS RFIN VOUT VREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 STROBE DECISION CAL_DONE
 
 * RF PATH
 XL RFIN B inductor
@@ -12,7 +12,7 @@ XFB SD SR INP INN VOUT VREF VSS fbnet
 XOA INP INN VOUT IOA VDD VSS opamp
 
 * OFFSET TRIM
-XDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 INN IDAC VDD VSS trim_dac
+XDAC CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_DONE INN IDAC VDD VSS trim_dac
 XCMP VOUT VREF STROBE DECISION VDD VSS comparator
 
 * WIRE LOADS
@@ -36,5 +36,6 @@ XWC3 CODE3 VSS cparasitic c=5f
 XWC2 CODE2 VSS cparasitic c=5f
 XWC1 CODE1 VSS cparasitic c=5f
 XWC0 CODE0 VSS cparasitic c=5f
+XWDONE CAL_DONE VSS cparasitic c=5f
 
 .ends channel

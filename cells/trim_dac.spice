@@ -1,4 +1,4 @@
-.subckt trim_dac D5 D4 D3 D2 D1 D0 IOUT IREF VDD VSS
+.subckt trim_dac D5 D4 D3 D2 D1 D0 HALF IOUT IREF VDD VSS
 
 * REFERENCE
 * Every source is 50 um long with one 0.75 um finger per unit, so all ratios come from counting
@@ -7,12 +7,16 @@
 XMref IREF IREF VDD VDD sg13_lv_pmos w=37.5u l=50u ng=50        ; 50 units, 1 uA
 
 * BINARY SOURCES
+* The search truncates, so it leaves the output up to one step below VCM. The half-unit
+* source feeds IOUT during the search, and HALF (the logic's done) dumps it afterwards,
+* which lifts the output by half a step and centres the residual.
 XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.75u l=50u                  ; unit 20 nA, 37.5 um2
 XMs1 x1 IREF VDD VDD sg13_lv_pmos w=1.5u l=50u ng=2
 XMs2 x2 IREF VDD VDD sg13_lv_pmos w=3u l=50u ng=4
 XMs3 x3 IREF VDD VDD sg13_lv_pmos w=6u l=50u ng=8
 XMs4 x4 IREF VDD VDD sg13_lv_pmos w=12u l=50u ng=16
 XMs5 x5 IREF VDD VDD sg13_lv_pmos w=24u l=50u ng=32              ; 32 units
+XMsh xh IREF VDD VDD sg13_lv_pmos w=0.75u l=100u                 ; half a unit
 
 * STEERING SWITCHES
 * A low bit steers its current into IOUT and a high bit dumps it to VSS. The source never
@@ -29,6 +33,8 @@ XMo4 IOUT D4 x4 VDD sg13_lv_pmos w=0.6u l=0.13u
 XMd4 VSS D4b x4 VDD sg13_lv_pmos w=0.6u l=0.13u
 XMo5 IOUT D5 x5 VDD sg13_lv_pmos w=1.2u l=0.13u
 XMd5 VSS D5b x5 VDD sg13_lv_pmos w=1.2u l=0.13u
+XMoh IOUT HALF xh VDD sg13_lv_pmos w=0.3u l=0.13u
+XMdh VSS HALFb xh VDD sg13_lv_pmos w=0.3u l=0.13u
 
 * BIT INVERTERS
 XMi0n D0b D0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -43,10 +49,13 @@ XMi4n D4b D4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMi4p D4b D4 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMi5n D5b D5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMi5p D5b D5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XMihn HALFb HALF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XMihp HALFb HALF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * HALF-SCALE SINK
-* 31 units are sunk, so code 32, with every source but the MSB's in IOUT, nets zero.
+* 31.5 units are sunk, so code 32 nets zero while the half-unit source feeds IOUT.
 XMf fix IREF VDD VDD sg13_lv_pmos w=23.25u l=50u ng=31            ; 31 units
+XMfh fix IREF VDD VDD sg13_lv_pmos w=0.75u l=100u                 ; half a unit
 XMn1 fix fix VSS VSS sg13_lv_nmos w=2u l=20u                        ; 40 um2, Vgs 0.4 V
 XMn3 IOUT fix VSS VSS sg13_lv_nmos w=2u l=20u
 
