@@ -33,9 +33,9 @@ capacitive divider 2C/(2C + C_A), so the detector hears the same share of the in
 to 6 GHz. The embedded common-source amplifier drives one gate of a source-coupled NMOS pair whose
 common source rises with the square of the carrier. A replica pair with no RF sets the zero, so the
 pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with four
-matched `rppd` resistors forms the difference. At power-up, with RF off, a double-tail latched
-comparator (a StrongARM variant whose input pair and latch have separate tails, for a lower offset
-at an input common mode of VDD/3) and the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
+matched `rppd` resistors forms the difference. At power-up, with RF off, a StrongARM comparator
+behind a dynamic preamplifier (which amplifies the difference and lifts the common mode from VDD/3
+before the latch fires) and the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
 VCM.
 
 ## Pins
