@@ -140,7 +140,9 @@ Results (`signoff sim signoff/lundet.toml comparator`, schematic, seeds 1 to N):
 | slow_hot | 10 | 0.627 mV | -1.28 to +0.65 mV | 13.44 ns |
 | fast | 10 | 0.750 mV | -1.63 to +0.81 mV | 8.18 ns |
 
-The decision time is that of the nominal devices, and no seed took more than 13.49 ns.
+The decision time is that of the nominal devices, and no seed took more than 13.49 ns. Between
+strobes the comparator bench draws 1 nA at tt and 30 nA at fast, against 11.8 uA averaged over the
+strobe at tt (nominal devices, block deck run in ngspice, strobe and load buffers included).
 
 Ten seeds give a loose estimate. At fast, 30 seeds gave 0.639 mV, of which 0.477 mV comes from the
 input pair alone and 0.367 mV from every other device (block deck run in ngspice, mismatch turned
@@ -199,8 +201,10 @@ CAL_DONE to VDD, as after the search.
 | corner | residual after trim, ten seeds | mean | step |
 |---|---|---|---|
 | tt | -1.49 to +0.76 mV | -0.21 mV | 2.84 to 3.15 mV |
+| slow | -1.73 to +0.99 mV | -0.51 mV | 2.50 to 2.82 mV |
+| slow_hot | -0.71 to +0.99 mV | +0.16 mV | 2.51 to 2.75 mV |
 | fast | -1.85 to +1.53 mV | -0.50 mV | 3.19 to 3.47 mV |
 
 (`signoff sim signoff/lundet.toml trim`, schematic, seeds 1 to 10.) The cost is five devices and one
-port on `trim_dac` and on `channel`. The slow corners were not run with this change.
+port on `trim_dac` and on `channel`.
 
