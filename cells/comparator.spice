@@ -18,8 +18,8 @@ XMcp clkb CLK VDD VDD sg13_lv_pmos w=2u l=0.13u
 * PREAMPLIFIER
 * A PMOS pair integrates onto xp and xn from VSS. The StrongARM's input pair sees them
 * only once they pass its threshold, about 0.4 V, while the PMOS pair is still saturated.
-XMt tail clkb VDD VDD sg13_lv_pmos w=1u l=1u
-XM1 xp inp_f tail VDD sg13_lv_pmos w=64u l=1u ng=8      ; 64 um2 each, sigma(dVt) 0.4 mV
+XMt tail clkb VDD VDD sg13_lv_pmos w=1u l=1u                 ; low current density for integrating gain
+XM1 xp inp_f tail VDD sg13_lv_pmos w=64u l=1u ng=8      ; 64 um2 each, 0.48 mV alone at fast
 XM2 xn inn_f tail VDD sg13_lv_pmos w=64u l=1u ng=8
 XMr1 xp clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
 XMr2 xn clkb VSS VSS sg13_lv_nmos w=1u l=0.13u
