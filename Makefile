@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
-.PHONY: all setup pytest signoff test demo noise layout picture clean
+.PHONY: all setup pytest signoff test demo noise crossings layout picture clean
 
 all: build/sar_trim.vvp
 
@@ -57,6 +57,10 @@ noise: setup
 	  echo "== contributors at $$corner (build/noise/contributors_$$corner.md)"; \
 	  cat build/noise/contributors_$$corner.md; \
 	done
+
+# EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF THE RANGES, OUTSIDE CI
+crossings: setup all layout
+	$(PYTHON) -m lundet.crossings
 
 clean:
 	rm -rf build
