@@ -1,24 +1,25 @@
 # SIZES
 set r1_w 5.0;    set r1_l 2.043       ;# tcoil XR1
-set r2_w 5.0;    set r2_l 1.293       ;# tcoil XR2
+set r2_w 5.0;    set r2_l 1.250       ;# tcoil XR2
 set r3_w 0.5;    set r3_l 9.567       ;# tcoil XR3
-set cab_w 7.731                       ;# tcoil XCA and XCB
-set m1_w 1.65;   set m1_l 0.13;  set m1_nf 36   ;# finger width of cs_amp XM1
+set cab_w 9.534                       ;# tcoil XCA and XCB
+set m1_w 3.3;    set m1_l 0.13;  set m1_nf 24   ;# finger width of cs_amp XM1
 set mb_w 1.65;   set mb_l 0.13
-set rl_w 6.0;    set rl_l 8.326
+set rl_w 8.0;    set rl_l 8.326
 set rb_w 0.5;    set rb_l 3.6
 set cdec_w 25.8
 set cc_w 25.8;   set cs_w 25.8        ;# det_core XCC, XCSD and XCSR
 set rg_w 0.5;    set rg_l 15.47
-set pair_w 4.0;  set pair_l 1.5; set pair_units 2   ;# units per device, an even count
-set tail_w 25.0; set tail_l 1.2; set tail_units 4; set tail_fingers 2   ;# units per tail, an even count
+set pair_w 12.0; set pair_l 0.75; set pair_units 2; set pair_fingers 2   ;# units per device, an even count
+set tail_w 24.0; set tail_l 6.0; set tail_units 4; set tail_fingers 1     ;# units per tail, an even count
 
 # GRID
 set pitch 0.6                         ;# track pitch on metal3
 set gap 0.6                           ;# between devices in an array
 set pair_y 18.5
-set tail_y 10.7
-set row_h [expr {9 * $pitch + $pair_w / $pair_units + 1.8}]
+set tail_y 2.0
+set pair_finger_w [expr {$pair_w / ($pair_units * $pair_fingers)}]
+set row_h [expr {9 * $pitch + $pair_finger_w + 1.8}]
 set tail_h [expr {6 * $pitch + $tail_w / $tail_fingers + 2.0}]
 set cap_y [expr {max(36.0, $pair_y + $pair_units * $row_h + 0.3, $tail_y + $tail_h + 1.0)}]
 
@@ -126,8 +127,8 @@ proc cap {name x y w} {
 }
 
 # T-COIL
-lassign [cap xtcoil_xca 1.0 $cap_y $cab_w] ca_x ca_y
-lassign [cap xtcoil_xcb 13.0 $cap_y $cab_w] cb_x cb_y
+lassign [cap xtcoil_xca 0.5 $cap_y $cab_w] ca_x ca_y
+lassign [cap xtcoil_xcb [expr {$cab_w + 2.2}] $cap_y $cab_w] cb_x cb_y
 set plate [expr {$cab_w / 2.0 + 0.6}]
 rect m5 [expr {$ca_x + $plate - 0.5}] [expr {$cap_y + 1.0}] [expr {$cb_x - $plate + 0.5}] [expr {$cap_y + 2 * $plate - 1.0}]
 
@@ -151,10 +152,9 @@ rect m5 [expr {$r3_x - 0.5}] 34.9 [expr {$r3_x + 0.5}] [expr {$cap_y + 2.0}]
 # RAILS AND TRACKS
 set rail_y 0.6
 set vdd_y 9.5
-set vbcs_y 20.0
+set vbcs_y 17.0
 set d_y 28.0
 set vss_y 29.2
-set a_y 33.0
 set ibcs_y [expr {$d_y - $pitch}]
 lead $r3_x $r3_bot [expr {$vbcs_y - 0.16}] $r3_w
 cut 2 $r3_x $vbcs_y
@@ -165,12 +165,13 @@ cut 2 $r3_x $vbcs_y
 set m1 [mos xcs_xm1 24.5 30.0 $m1_w $m1_l $m1_nf viadrn 0 viasrc 80]
 set mb [mos xcs_xmb 44.5 30.0 $mb_w $mb_l 1]
 set m1_x2 [dict get $m1 x2]
+set a_y [expr {[dict get $m1 gate] + 0.9}]
 set k 0
 foreach x [dict get $m1 strips] {
     if {$k % 2} {
         drop $x [dict get $m1 bottom] $d_y
     } else {
-        rect m1 [expr {$x - 0.16}] [expr {$vss_y - 0.16}] [expr {$x + 0.16}] [dict get $m1 bottom]
+        rect m1 [expr {$x - 0.1}] [expr {$vss_y - 0.16}] [expr {$x + 0.1}] [expr {[dict get $m1 bottom] - $m1_w / 2.0 + 0.3}]
         via 1 $x $vss_y 0.2
         rect m2 [expr {$x - 0.16}] [expr {$vss_y - 0.23}] [expr {$x + 0.16}] [expr {$vss_y + 0.23}]
         cut 2 $x $vss_y
@@ -191,7 +192,7 @@ cut 3 23.7 $rail_y
 
 # A from the bridge down to the gate track
 stack 3 5 23.0 $a_y 0.7
-rect m5 21.5 32.5 23.5 [expr {$cap_y + 2.0}]
+rect m5 21.5 [expr {$a_y - 0.5}] 23.5 [expr {$cap_y + 2.0}]
 
 # bias diode and its resistor
 set ibcs_x [expr {$mb_d + 1.2}]
@@ -211,7 +212,8 @@ lead $rb_x $rb_bot [expr {$vbcs_y - 0.15}] $rb_w
 cut 2 $rb_x $vbcs_y
 
 # load resistor, D on top and VDD below
-lassign [res xcs_xrl 26.0 10.0 $rl_w $rl_l] rl_x rl_top rl_bot
+# Its top head sits just under the D track, because a lead as wide as RL adds about 0.2 fF a micrometre to D.
+lassign [res xcs_xrl 26.0 [expr {$d_y - 9.75}] $rl_w $rl_l] rl_x rl_top rl_bot
 lead $rl_x $rl_top [expr {$d_y + 0.15}] $rl_w
 lead $rl_x $rl_bot [expr {$vdd_y - 0.15}] $rl_w
 for {set i -2} {$i <= 2} {incr i} {cut 2 [expr {$rl_x + $i * 1.2}] $vdd_y}
@@ -231,9 +233,12 @@ cut 3 25.5 $vss_y
 set cc_x1 [expr {$cdec_x + $cdec_w / 2.0 + 1.6}]
 lassign [cap xdet_xcc $cc_x1 $cap_y $cc_w] cc_x cc_y
 set d_x [expr {$cc_x1 + 4.0}]                ;# away from the VBCS strip on TopMetal1
-track 24.5 [expr {$d_x + 0.4}] $d_y
-stack 3 6 $d_x $d_y 0.7
-rect m6 [expr {$d_x - 0.85}] [expr {$d_y - 0.8}] [expr {$d_x + 0.85}] [expr {$cap_y + 1.5}]
+track [expr {[lindex [dict get $m1 strips] 1] - 0.3}] [expr {$d_x + 0.4}] $d_y
+# D climbs on narrow metal5 and steps onto TopMetal1, at least 1.64 um wide, just below the plate.
+stack 3 5 $d_x $d_y 0.3
+rect m5 [expr {$d_x - 0.25}] [expr {$d_y - 0.25}] [expr {$d_x + 0.25}] [expr {$cap_y - 1.2}]
+via 5 $d_x [expr {$cap_y - 1.2}] 0.7
+rect m6 [expr {$d_x - 0.85}] [expr {$cap_y - 2.05}] [expr {$d_x + 0.85}] [expr {$cap_y + 1.5}]
 
 # GATE RESISTOR
 lassign [res xdet_xrg [expr {$d_x + 1.4}] 18.5 $rg_w $rg_l] rg_x rg_top rg_bot
@@ -247,8 +252,7 @@ cut 2 $rg_x 17.6
 # DETECTOR PAIR AND REPLICA
 # Every row holds each device once between two dummies and reverses the order of the
 # row below, so the four share one centroid.
-set unit_w [expr {$pair_w / $pair_units}]
-set unit_pitch [expr {$pair_l + 0.68 + $gap}]
+set unit_pitch [expr {$pair_fingers * ($pair_l + 0.38) + 0.3 + $gap}]
 set pair_x [expr {$rg_x + 3.0}]
 set devices {{xdet_xmd1 VDD SD G1} {xdet_xmd2 VDD SD VB} {xdet_xmr1 VDD SR VB} {xdet_xmr2 VDD SR VB}}
 set pair_end [expr {$pair_x + ([llength $devices] + 2) * $unit_pitch - $gap}]
@@ -276,17 +280,21 @@ for {set r 0} {$r < $pair_units} {incr r} {
     foreach device [concat [list $dummy] $order [list $dummy]] {
         lassign $device name drain source gate
         set x [expr {$pair_x + $column * $unit_pitch}]
-        set m [mos ${name}_${r}_$column $x [expr {$base + [llength $below] * $pitch + 0.3}] $unit_w $pair_l 1]
+        # The strips stop short of the gate bar, which crosses a two-finger unit's middle strip.
+        set m [mos ${name}_${r}_$column $x [expr {$base + [llength $below] * $pitch + 0.3}] \
+            $pair_finger_w $pair_l $pair_fingers viasrc 90 viadrn 90]
         if {$column == 0} {
             set i 0
             foreach net $above {dict set above_y $net [expr {[dict get $m gate] + 0.9 + $i * $pitch}]; incr i}
         }
-        lassign [dict get $m strips] x_drain x_source
-        drop $x_drain [dict get $m bottom] [dict get $tracks $drain]
-        drop $x_source [dict get $m bottom] [dict get $tracks $source]
+        set k 0
+        foreach x [dict get $m strips] {
+            set net [expr {$k % 2 ? $source : $drain}]
+            drop $x [dict get $m bottom] [dict get $tracks $net]
+            dict lappend span $net $x
+            incr k
+        }
         rise $m [dict get $above_y $gate]
-        dict lappend span $drain $x_drain
-        dict lappend span $source $x_source
         dict lappend span $gate [dict get $m cx]
         incr column
     }
@@ -302,12 +310,13 @@ for {set r 0} {$r < $pair_units} {incr r} {
         if {$net ne "-"} {cut 3 $strap_x($net) [dict get $tracks $net]}
     }
     cut 3 $strap_x(VSS) [dict get $tracks VSS_GATE]
+    if {$r == 0} {set bottom_tracks $tracks}
     set top_tracks $tracks
 }
 set pair_top [expr {[dict get $top_tracks VSS_GATE] + 0.2}]
 
 # gate straps, G1 up to the resistor head and VB down to its foot
-strap $strap_x(G1) $pair_y [expr {max($g1_y + 0.16, [dict get $top_tracks G1] + 0.2)}]
+strap $strap_x(G1) [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {max($g1_y + 0.16, [dict get $top_tracks G1] + 0.2)}]
 rect m4 $rg_x [expr {$g1_y - 0.16}] $strap_x(G1) [expr {$g1_y + 0.16}]
 strap $strap_x(VB) 17.4 [expr {[dict get $top_tracks VB] + 0.2}]
 track [expr {$rg_x - 0.2}] [expr {$strap_x(VB) + 0.2}] 17.6
@@ -381,7 +390,9 @@ set csd_x1 [expr {$cc_x + $cc_w / 2.0 + 1.6}]
 lassign [cap xdet_xcsd $csd_x1 $cap_y $cs_w] csd_x csd_y
 lassign [cap xdet_xcsr [expr {$csd_x1 + $cs_w + 2.2}] $cap_y $cs_w] csr_x csr_y
 set big [expr {$cs_w / 2.0 + 0.6}]
-foreach strip_x [list [expr {$csd_x - $cs_w / 2.0 + 0.85}] [expr {$csr_x + $cs_w / 2.0 - 0.85}]] net {SD SR} {
+# SD's strip keeps clear of the pair's VSS strap, which the via landings would touch.
+set sd_strip_x [expr {max($csd_x - $cs_w / 2.0 + 0.85, $strap_x(VSS) + 2.0)}]
+foreach strip_x [list $sd_strip_x [expr {$csr_x + $cs_w / 2.0 - 0.85}]] net {SD SR} {
     set y [dict get $tracks $net]
     if {$net eq "SR"} {track $x2 [expr {$strip_x + 0.5}] $y}
     via 3 $strip_x $y 0.3
