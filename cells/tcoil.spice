@@ -2,13 +2,13 @@
 
 * TERMINATION
 XR1 RFIN VSS VSS rppd w=5u l=2.043u      ; 120 ohm, python3 -m lundet.tcoil
-XR2 B VSS VSS rppd w=5u l=1.293u         ; 81.1 ohm, with the inductor's 4.6 ohm R1 || R2 = 50 ohm
+XR2 B VSS VSS rppd w=5u l=1.250u         ; 78.8 ohm, with the inductor's 6.9 ohm R1 || R2 = 50 ohm
 
 * BRIDGE
-XCA RFIN A cap_cmim w=7.731u l=7.731u    ; 90.9 fF from lundet.tcoil, tap 0.49 against 190 fF at A
-XCB B A cap_cmim w=7.731u l=7.731u
+XCA RFIN A cap_cmim w=9.534u l=9.534u    ; 137.9 fF from lundet.tcoil, tap 0.476 on the extracted load at A
+XCB B A cap_cmim w=9.534u l=9.534u
 
 * TAP BIAS
-XR3 A VBCS VSS rppd w=0.5u l=9.567u      ; 5 kohm, its pole with A near 80 MHz keeps the tap flat from 1 GHz
+XR3 A VBCS VSS rppd w=0.5u l=9.567u      ; 5 kohm, its pole with A near 56 MHz keeps the tap flat from 1 GHz
 
 .ends tcoil

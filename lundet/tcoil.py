@@ -203,16 +203,17 @@ def size(r1, amplifier, r3, c_in=0.0, c_b=0.0, z0=Z0, band=BAND, target=0.5):
 
 
 # THE CHANNEL
-# cs_amp's input at tt, fitted from 1 to 6 GHz with det_core as its load and 10 fF of wiring at A.
-# B carries the inductor's 15 fF lead and R2's own capacitance.
-CHANNEL_AMPLIFIER = Amplifier(c_gs=35.8e-15, c_gd=38.85e-15, drain_gain=2.985, drain_pole=6.394e9)
+# cs_amp's input at tt on the extracted core, fitted from 1 to 6 GHz with the bridge and R3 taken
+# off A in the s11 deck. It holds A's wiring and its coupling to D.
+# RFIN and B carry their extracted wiring, and B the inductor's 15 fF lead as well.
+CHANNEL_AMPLIFIER = Amplifier(c_gs=41.98e-15, c_gd=53.36e-15, drain_gain=3.657, drain_pole=5.552e9)
 CHANNEL_R1 = 120.0
 CHANNEL_R3 = 5e3
-CHANNEL_C_IN = 2e-15
-CHANNEL_C_B = 16e-15
-# The corners move the tap from 0.02 below to 0.07 above its tt value (s11 bench, four corners),
-# so the tt centre sits a little under 1/2. 0.49 is as low as the +-10% spread allows.
-CHANNEL_TAP = 0.49
+CHANNEL_C_IN = 3.4e-15
+CHANNEL_C_B = 18.3e-15
+# On the extracted core the corners move the tap from 0.025 below its least tt value to 0.07 above
+# its greatest (s11 bench, four corners), and a tt centre of 0.476 leaves equal room at both ends.
+CHANNEL_TAP = 0.476
 
 
 def channel():
