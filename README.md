@@ -40,14 +40,30 @@ VCM.
 
 ## Layout
 
-The RF core (`rfcore`: the T-coil's resistors and capacitors, the CS stage and the detector core)
-is drawn by `layout/rfcore.tcl` on Magic's SG13G2 device generators, and `make layout` writes
+The RF core (`rfcore`: the T-coil's resistors and capacitors, the CS stage and the detector core) is
+drawn by `layout/rfcore.tcl` on Magic's SG13G2 device generators, and `make layout` writes
 `build/gds/rfcore.gds`. The inductor stays a lumped model. The detector pair and its replica share
-one common-centroid array with dummies, and the two tails are interleaved around their diode. The
-core measures 8595 um2 and carries 262 fF of extracted wiring capacitance. It passes DRC and LVS,
-and its own S11 row on the extracted netlist, but on the extracted core the channel misses the rise
-at fast and the tap at fast and slow_hot (`doc/design_notes.md`). The picture is made by
-`make picture` from that GDS.
+one common-centroid array of two-finger units with dummies, and the nine tail units stand in one row
+with their diode in the middle. The core measures 10787 um2 (`rfcore.area_um2`) and carries 434.9 fF
+of extracted wiring capacitance (`rfcore.wiring_fF`), of which 30.9 fF is on D, 19.7 fF on G1 and
+15.0 fF on A. It passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads
+-14.33 dB at worst (slow_hot, `signoff run signoff/lundet_core.toml`). The rows below were run on
+the extracted core (`signoff sim signoff/lundet.toml BENCH --corner C -j 1`), with the other blocks
+as schematics, and beside them on the schematic (`--schematic`).
+
+| row | limit | extracted, worst corner | schematic, same corner |
+|---|---|---|---|
+| rise | >= 12 mV | 17.39 mV (fast), 28.58 mV at tt | 23.61 mV (fast), 38.36 mV at tt |
+| s11 | <= -10 dB, 1 to 6 GHz | -14.56 dB (slow_hot) | -14.33 dB (slow_hot) |
+| tap_min | >= 0.42 | 0.441 (fast) | 0.454 (fast) |
+| tap_max | <= 0.58 | 0.553 (slow_hot) | 0.572 (slow_hot) |
+| headroom | >= 0 mV | 188 mV (slow) | not run |
+| power | <= 4 mW at tt | 3.55 mW | not run |
+| s11_10ghz (stretch) | <= -10 dB to 10 GHz | -9.27 dB (slow_hot), missed | -9.31 dB (slow_hot) |
+
+The CS stage and the T-coil were resized on the extracted core, and the T-coil sizing module's own
+check of a +-10% spread of every passive no longer passes (`doc/design_notes.md`). The picture is
+made by `make picture` from that GDS.
 
 ![Drawn RF core](doc/rfcore_layout.png)
 

@@ -198,3 +198,84 @@ only through the 10 fF estimate at A. We expect most of what is left to sit insi
 array and on Cc's bottom plate, but we have not split it by shape. The drawing alone will not close
 the rise at fast. The T-coil has to be centred again on the extracted load at A, and the CS stage
 needs back the gain it loses at D and G1. Neither change has been made.
+
+## Layout: the new detector sizes, and the rise won back on the extracted core
+
+We redrew the detector for the new `det_core`. Each pair device is two units of two 3 um fingers.
+The two rows of the array hold MD1, MD2, MR1 and MR2 once each between dummies, the second row in
+reverse order. The nine tail units (one 24 um finger at 6 um each) stand in one row between two
+dummies, with the diode in the middle and the SD and SR units alternating outwards in mirror order.
+The tail row now starts 2 um above the VSS rail, so the row of capacitors stays low. These failures
+came up on the way.
+
+- LVS found SD and VSS shorted. The two-finger units made the pair array 2.3 um wider, which moved
+  its VSS strap under the via landings where SD climbs to CSD's top plate. SD now climbs at least
+  2 um right of that strap.
+- LVS found A and D shorted once XM1 had 3.3 um fingers. The gate track sat at a fixed height,
+  which now ran through the taller device. It now sits 0.9 um above the gate bar.
+
+With the new sizes and the first cut's wiring, the extracted core gave a rise of 13.40 mV at fast
+and 22.28 mV at tt (`rise`), and a tap from 0.418 (fast) to 0.585 (slow_hot) (`s11`), so both tap
+rows were missed. We then took wiring off the RF nets, step by step. The figures are the sums of
+the capacitors on each net in the netlist of `signoff extract signoff/lundet_core.toml rfcore`, in
+fF.
+
+| step | D | G1 | A |
+|---|---|---|---|
+| new detector sizes, first cut's wiring | 32.4 | 20.6 | 16.7 |
+| XM1 as 18 fingers of 3.3 um instead of 36 of 1.65 um | 29.4 | 20.6 | 12.5 |
+| RL's top head under the D track, G1's strap cut to its lowest track | 27.4 | 19.8 | 12.5 |
+| XM1's source stubs 0.2 um wide, ending at the diffusion | 26.5 | 19.8 | 12.5 |
+| XM1 at 24 fingers (79.2 um), RL at 278 ohm | 31.3 | 19.8 | 14.3 |
+| T-coil bridge at 137.9 fF | 31.3 | 19.8 | 15.0 |
+| D on metal5 up to Cc, TopMetal1 only below the plate | 30.9 | 19.7 | 15.0 |
+
+Of D's 30.9 fF, 2.4 fF is to G1, in parallel with Cc, and costs nothing. By the extraction rules'
+area and edge capacitance of metal5, about 8 fF of G1's load to VSS is Cc's own bottom plate, which
+`det_core` fixes. D already sits on Cc's top plate, the side with less capacitance to the substrate.
+A trial build without the route from XM1 to Cc left 20.6 fF on D, so most of D's load sits at XM1
+and RL.
+
+The CS stage was then made a third wider, with RL cut in proportion. That keeps the DC drop, and the
+pole at D moves up because the gate of MD1 and the wiring do not grow with it. An AC probe of the
+`s11` deck at tt puts the gain from A to D at 4 GHz at 3.62, against 3.15 on the first cut's wiring
+and the old stage. XMB's 1.65 um finger has a higher threshold than XM1's 3.3 um fingers, so XM1
+draws about 53 times IBCS (2.6 mA at tt) rather than 48. D then sits at 0.48 V at tt and 0.27 V
+at slow.
+
+The larger Miller load at A needed a larger bridge, and the tap was centred again on the extracted
+load. We fitted cs_amp's input admittance at tt on the extracted core from 1 to 6 GHz (the `s11`
+deck with the bridge and R3 taken off A), which gives 42.0 fF from gate to source, 53.4 fF from gate
+to drain, a drain gain of 3.66 and a drain pole at 5.55 GHz. `python3 -m lundet.tcoil` on that load,
+with 3.4 fF on RFIN and 18.3 fF on B, centres the tap at 0.476 with C = 137.9 fF, L = 2.185 nH and
+R2 = 78.8 ohm. The larger bridge also narrows the tap's spread over the corners, from 0.167 to 0.112.
+
+That network fails the module's own check. Over a spread of +-10% on every passive, taken one by
+one, the tap spans 0.416 to 0.538 and |S11| reaches -12.5 dB, against 0.42 and -15 dB. No R1 from
+70 to 200 ohm, R3 from 1 to 20 kohm or C from 80 to 170 fF passes both on this load. The fitted
+load scaled to 0.75, near the old stage, misses the tap by 0.001 at best. The four corners of the `s11` bench stay
+inside both rows (below), so we have left the check as it is. Seven tests of `tests/test_tcoil.py`
+fail on it.
+
+| row | limit | extracted | schematic |
+|---|---|---|---|
+| rise, fast | >= 12 mV | 17.39 mV | 23.61 mV |
+| rise, tt | >= 12 mV | 28.58 mV | 38.36 mV |
+| rise, slow | >= 12 mV | 33.96 mV | 44.20 mV |
+| rise, slow_hot | >= 12 mV | 24.47 mV | 34.00 mV |
+| s11, worst of four corners | <= -10 dB | -14.56 dB (slow_hot) | -14.33 dB (slow_hot) |
+| tap_min, fast | >= 0.42 | 0.441 | 0.454 |
+| tap_max, slow_hot | <= 0.58 | 0.553 | 0.572 |
+| core_s11, worst of four corners | <= -10 dB | -14.33 dB (slow_hot) | not run |
+| headroom, slow | >= 0 mV | 188 mV | not run |
+| power, tt | <= 4 mW | 3.55 mW | not run |
+
+The drawn core measures 10787 um2 (`rfcore.area_um2`) and carries 434.9 fF of wiring capacitance
+(`rfcore.wiring_fF`), both from `signoff run signoff/lundet_core.toml`. The extracted rows above
+come from `signoff sim signoff/lundet.toml BENCH --corner C -j 1`, and the schematic ones from the
+same command with `--schematic`, which now has no wire loads in the core.
+
+The stretch row s11_10ghz is now missed at slow (-9.49 dB) and slow_hot (-9.27 dB). With the
+first cut's T-coil and stage it read -13.1 dB at slow_hot on the extracted core. At -10 dBm and slow
+the output compresses by 15.8% (`power`, extracted), which we expect comes from D sitting at
+0.27 V there.
