@@ -203,10 +203,10 @@ needs back the gain it loses at D and G1. Neither change has been made.
 
 We redrew the detector for the new `det_core`. Each pair device is two units of two 3 um fingers.
 The two rows of the array hold MD1, MD2, MR1 and MR2 once each between dummies, the second row in
-reverse order. The nine tail units (each one finger, 24 um wide and 6 um long) stand in one row between two
-dummies, with the diode in the middle and the SD and SR units alternating outwards in mirror order.
-The tail row now starts just above the VSS rail, so the row of capacitors stays low. These failures
-came up on the way.
+reverse order. The nine tail units (each one finger, 24 um wide and 6 um long) stand in one row
+between two dummies, with the diode in the middle and the SD and SR units alternating outwards in
+mirror order. The tail row now starts just above the VSS rail, so the row of capacitors stays low.
+These failures came up on the way.
 
 - LVS found SD and VSS shorted. The two-finger units made the pair array 2.3 um wider, which moved
   its VSS strap under the via landings where SD climbs to CSD's top plate. SD now climbs at least
