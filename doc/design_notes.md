@@ -251,11 +251,11 @@ with 3.4 fF on RFIN and 18.3 fF on B, centres the tap at 0.476 with C = 137.9 fF
 R2 = 78.8 ohm. The larger bridge also narrows the tap's spread over the corners, from 0.167 to 0.112.
 
 That network fails the module's own check. Over a spread of +-10% on every passive, taken one by
-one, the tap spans 0.416 to 0.538 and |S11| reaches -12.5 dB, against 0.42 and -15 dB. No R1 from
-70 to 200 ohm, R3 from 1 to 20 kohm or C from 80 to 170 fF passes both on this load. The fitted
-load scaled to 0.75, near the old stage, misses the tap by 0.001 at best. The four corners of the `s11` bench stay
-inside both rows (below), so we have left the check as it is. Seven tests of `tests/test_tcoil.py`
-fail on it.
+one, the tap spans 0.416 to 0.538 and |S11| reaches -12.5 dB, against 0.42 and -15 dB. No R1 from 70
+to 200 ohm, R3 from 1 to 20 kohm or C from 80 to 170 fF passes both on this load. The fitted load
+scaled to 0.75, near the old stage, misses the tap by 0.001 at best. The four corners of the `s11`
+bench stay inside both rows (below), so we have left the check as it is. Seven tests of
+`tests/test_tcoil.py` fail on it.
 
 | row | limit | extracted | schematic |
 |---|---|---|---|
