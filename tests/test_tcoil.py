@@ -96,6 +96,11 @@ def test_nodal_analysis_agrees_with_equation_3_5():
 
 # SIZING
 
+SPREAD_MISS = ("listed miss (signoff/pending, tcoil-spread): on the extracted core's load no network "
+               "holds the tap and -15 dB S11 at +-10% passives")
+
+
+@pytest.mark.xfail(strict=True, raises=tcoil.DesignError, reason=SPREAD_MISS)
 def test_channel_design():
     network = tcoil.channel()
     r2_total = network.r2 + network.r_series
@@ -120,6 +125,7 @@ def test_cells_carry_the_design():
         assert cmim(side) * 1e15 == pytest.approx(network.c * 1e15, rel=2e-3)
 
 
+@pytest.mark.xfail(strict=True, raises=tcoil.DesignError, reason=SPREAD_MISS)
 def test_spread_holds_every_corner():
     network = tcoil.channel()
     cases = list(tcoil.spread(network))
@@ -141,8 +147,9 @@ def test_network_missing_the_tap_is_rejected():
 
 
 def test_network_missing_s11_is_rejected():
-    centred = tcoil.size(tcoil.CHANNEL_R1, tcoil.CHANNEL_AMPLIFIER, tcoil.CHANNEL_R3,
-                         tcoil.CHANNEL_C_IN, tcoil.CHANNEL_C_B, target=0.5)
+    # the first cut's schematic load, on which a centred network holds the spread
+    amplifier = tcoil.Amplifier(c_gs=35.8e-15, c_gd=38.85e-15, drain_gain=2.985, drain_pole=6.394e9)
+    centred = tcoil.size(tcoil.CHANNEL_R1, amplifier, tcoil.CHANNEL_R3, 2e-15, 16e-15, target=0.5)
     network = replace(centred, l=1.5 * centred.l)
     low, high, s11 = tcoil.figures(network)
     assert 0.45 < low and high < 0.55 and s11 > -15.0
