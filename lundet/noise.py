@@ -11,17 +11,19 @@ WINDOW = 10e-6
 PREFIX = "onoise_"
 TOTAL = "onoise_spectrum"
 
-# Instance names in the channel, block by block
+# Instance paths in the channel, block by block; the longest that matches wins. The extracted
+# core is flat, so its devices fall under the core's own path.
 BLOCKS = {
-    "xtcoil": "tcoil",
-    "xcs": "cs_amp",
-    "xdet": "det_core",
-    "xbias": "bias_ref",
-    "xfb": "fbnet",
-    "xoa": "opamp",
-    "xdac": "trim_dac",
-    "xcmp": "comparator",
-    "xl": "inductor",
+    "xch.xcore": "rfcore",
+    "xch.xcore.xtcoil": "tcoil",
+    "xch.xcore.xcs": "cs_amp",
+    "xch.xcore.xdet": "det_core",
+    "xch.xbias": "bias_ref",
+    "xch.xfb": "fbnet",
+    "xch.xoa": "opamp",
+    "xch.xdac": "trim_dac",
+    "xch.xcmp": "comparator",
+    "xch.xl": "inductor",
 }
 
 
@@ -106,9 +108,11 @@ def averaged_variance(frequency, density, window=WINDOW, fmin=1.0):
 
 def block_of(device):
     """Block that a device path such as xch.xcore.xdet.xmd1.nsg13_lv_nmos belongs to."""
-    for part in reversed(device.split(".")[:-1]):
-        if part in BLOCKS:
-            return BLOCKS[part]
+    parts = device.split(".")[:-1]
+    for depth in range(len(parts), 0, -1):
+        path = ".".join(parts[:depth])
+        if path in BLOCKS:
+            return BLOCKS[path]
     return "bench"
 
 

@@ -65,6 +65,20 @@ def test_generators_with_spaces_are_not_devices(tmp_path):
     assert set(per_block) == {"fbnet", "opamp"}
 
 
+def test_flat_extracted_core_counts_as_the_core(tmp_path):
+    flat = "onoise_n.xch.xcore.x16.nsg13_lv_nmos"
+    record = write_record(tmp_path / "n.txt", {flat: white(1e-7), PAIR: white(1e-7)},
+                          total=np.sqrt(2) * white(1e-7))
+    per_device, per_block, total = noise.contributions(*noise.read_spectra(record))
+    assert per_block == {"rfcore": pytest.approx(total / 2), "det_core": pytest.approx(total / 2)}
+
+
+def test_bias_core_instance_is_not_the_rf_core():
+    assert noise.block_of("xch.xbias.xcore.xmcs.nsg13_lv_pmos") == "bias_ref"
+    assert noise.block_of("xch.xcore.xdet.xmd1.nsg13_lv_nmos") == "det_core"
+    assert noise.block_of("rsrc") == "bench"
+
+
 def test_total_that_disagrees_fails(tmp_path):
     record = write_record(tmp_path / "n.txt", {PAIR: white(1e-7)}, total=white(2e-7))
     with pytest.raises(noise.NoiseError, match="add to"):
