@@ -145,7 +145,11 @@ The row of our own asks for 8% at every corner. Three attempts were recorded, ea
 | trim DAC, bias | 1.8% | 1.6% |
 
 The pair now dominates, and its share cannot fall much further without more compression (next
-note). The figure on the extracted core is what the CI run judges; see the README.
+note). On the drawn core, after the CS stage and the T-coil were resized for its wiring (layout
+notes below), the row reads 5.04% at tt, 4.31% at slow, 6.43% at slow_hot and 7.95% at fast, and
+the 6 GHz figure 7.34, 6.33, 9.90 and 11.28% (`signoff sim signoff/lundet.toml noise`, four
+corners, extracted core with the other blocks as schematics). The row is met with little margin at
+fast, and the 6 GHz figure, which is printed only, is above 8% at slow_hot and fast.
 
 ## Detector: the pair near weak inversion compresses at -10 dBm
 
