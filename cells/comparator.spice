@@ -41,15 +41,16 @@ XMr6 tb CLK VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 * The latch takes the outputs only while CLK is high. In reset the rising output shares
 * charge into ta or tb through the latch and can dip the other output, so both set inputs
 * are held low by clkb. The outa and outb inputs switch low, near 0.25 V, because both
-* outputs dip together to about 0.45 V before they part.
+* outputs dip together to about 0.45 V before they part. The clkb device of each pull-up sits
+* at VDD, so the middle node is recharged at every strobe and keeps no trace of the last decision.
 XMa1 ia outa VSS VSS sg13_lv_nmos w=2u l=0.13u               ; strong pull-down, weak pull-up
 XMa2 ia clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMa3 ia1 outa VDD VDD sg13_lv_pmos w=0.3u l=1u
-XMa4 ia clkb ia1 VDD sg13_lv_pmos w=0.3u l=1u
+XMa3 ia outa ia1 VDD sg13_lv_pmos w=0.3u l=1u
+XMa4 ia1 clkb VDD VDD sg13_lv_pmos w=0.3u l=1u
 XMb1 ib outb VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMb2 ib clkb VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMb3 ib1 outb VDD VDD sg13_lv_pmos w=0.3u l=1u
-XMb4 ib clkb ib1 VDD sg13_lv_pmos w=0.3u l=1u
+XMb3 ib outb ib1 VDD sg13_lv_pmos w=0.3u l=1u
+XMb4 ib1 clkb VDD VDD sg13_lv_pmos w=0.3u l=1u
 XMs1 q1 ib VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMs2 q qb q1 VDD sg13_lv_pmos w=1u l=0.13u
 XMs3 q ib VSS VSS sg13_lv_nmos w=0.5u l=0.13u

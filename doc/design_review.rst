@@ -9,7 +9,9 @@ detector's noise against its signal: the pair moved toward weak inversion, G fel
 pair grew, and a noise row, a StrongARM comparator, a loop-gain bench on the bias loop and a centred
 search residual were added. One fresh reviewer, given the specification and that changed plan, found
 P1 to P5 with block decks of its own. Each finding below was worked as a concrete case, and the plan
-carries its fix unless the table says otherwise.
+carries its fix unless the table says otherwise. The comparator as built (a StrongARM behind a
+dynamic preamplifier) was then read against the specification by one more fresh reviewer, who ran
+its bench and decks of its own and found C1.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,15 @@ carries its fix unless the table says otherwise.
        of VDD) rather than at 0.3 V, and prints the GBW. At slow the tail keeps 0.28 V and the GBW
        reads 102 MHz.
      - ``phase_margin`` row and ``pm.gbw_mhz`` at four corners; ``settling`` row.
+   * - C1
+     - The SR latch's two set inverters each had a middle node that floated during reset at a level
+       set by the last decision, so the threshold moved 0.11 to 0.26 mV toward repeating the previous
+       answer (0.26 mV at fast), and at fast +0.1 mV after a -50 mV decision was read low. The block
+       bench bisects from DC on every step, so it could not see this.
+     - minor
+     - The clkb-gated PMOS of each set inverter now sits at VDD and the output-gated one at the set
+       node, so the middle node is recharged at every strobe. The reviewer's copy with this change
+       gave a spread of 0 to 45 uV at four corners. The bench was not changed, because the error is
+       about 5% of a trim step.
+     - ``comparator_offset`` rows and ``comparator_decision`` at four corners; ``trim`` bench.
+

@@ -264,6 +264,14 @@ which could set the SR latch before a strobe. The SR latch's inputs are now held
 inverted strobe, and its input inverters switch low (near 0.25 V), below the common dip of both
 outputs to about 0.45 V.
 
+## Comparator: the SR latch's pull-ups remembered the last decision
+
+The set inverters' pull-ups were two PMOS in series with the output-gated device at VDD, so their
+middle node floated during reset at about 0.76 V on one side and 1.30 V on the other, depending on
+the last decision. The threshold moved by 0.11 to 0.26 mV toward repeating the previous answer, as
+the fresh review of the comparator showed with second-strobe bisections (C1). The clkb-gated device
+now sits at VDD, which recharges the middle node at every strobe.
+
 ## Feedback network: resistor bodies tied to the global ground
 
 The plan's port list for `fbnet` has no VSS, so its first cut tied the `rppd` bodies and wire loads
