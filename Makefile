@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
 .PHONY: all setup pytest signoff test demo noise crossings layout picture clean

@@ -4,13 +4,14 @@ lundet is a 1 to 6 GHz RF power-detector channel for one detector port of a six-
 on a wearable tissue-sensing chip. It turns the RF power at its 50 ohm input into a DC voltage above
 a reference, which a two-point calibration turns into power. It is built on IHP SG13G2 with the
 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, and works from 1.08 to 1.32 V
-and -10 to 85 C. This release is the first cut: the whole channel in transistors, working at the
-typical corner, with every bench of the plan running.
+and -10 to 85 C. This release is milestone 0.2: the whole channel in transistors at every corner and
+over mismatch, with its RF core drawn, extracted and simulated again. The model, the logic's own
+bench and its flow come next.
 
 ## Design
 
 ```
-               L (lumped, 1.47 nH, Q = 10 at 5 GHz)
+               L (lumped, 2.19 nH, Q = 10 at 5 GHz)
   RFIN o──┬──────UUU──────┬ B             quasi T-coil: R1 || R2 = 50 ohm at low frequency,
           R1 ──┐     ┌── R2               Ca and Cb carry the signal around L at high frequency,
           │    Ca    Cb   │               and their middle node A takes half the incident wave
@@ -19,24 +20,32 @@ typical corner, with every bench of the plan running.
                   R3 (5 kohm) ── VBCS
                   │
              cs_amp ── Cc ──► MD1 ─┐
-                       VB ──► MD2 ─┴─ SD    square-law pair: SD rises by v^2/(8 Vov)
+                       VB ──► MD2 ─┴─ SD    pair near weak inversion: SD rises by v^2 I''/(8 I')
                        VB ──► MR1, MR2 ── SR   matched replica, no RF
 
-  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 15)
-  trim_dac ──► inverting summing node      comparator (VOUT against VCM) ──► sar_trim ──► code
-  bias_ref ──► IBCS, ITAIL, IOA, IDAC, VB, VCM = VDD/3
+  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 8)
+  trim_dac ──► inverting summing node      comparator (VOUT against VREF) ──► sar_trim ──► code
+  bias_ref (bias_core, level_amp) ──► IBCS, ITAIL, IOA, IDAC, VB, VCM = VDD/3
 ```
 
 The quasi T-coil follows C. Li, "Circuit Modules for Broadband CMOS Six-Port Systems" (PhD
 dissertation, Clemson University, 2010), chapter 3, section II. With R3 of 5 kohm the tap is the
 capacitive divider 2C/(2C + C_A), so the detector hears the same share of the incident wave from 1
-to 6 GHz. The embedded common-source amplifier drives one gate of a source-coupled NMOS pair whose
-common source rises with the square of the carrier. A replica pair with no RF sets the zero, so the
-pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with four
-matched `rppd` resistors forms the difference. At power-up, with RF off, a StrongARM comparator
-behind a dynamic preamplifier (which amplifies the difference and lifts the common mode from VDD/3
-before the latch fires) and the successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
-VCM.
+to 6 GHz. The embedded common-source amplifier (2.6 mA at tt) drives one gate of a source-coupled
+NMOS pair whose common source rises with the square of the carrier. The pair runs near weak
+inversion (12/0.75 um devices at 14.5 uA each), where I''/I' is about three times its value at a Vov
+of 0.2 V, because the noise at the bottom of the calibrated range is set against that rise. A
+replica pair with no RF sets the zero, so the pair's Vgs cancels over process, supply and
+temperature. A Miller two-stage amplifier with a large PMOS input pair (192/2 um) and matched `rppd`
+resistors (Rin 7.5 kohm, Rf 75 kohm, with lead capacitors across both Rf) forms the difference.
+
+At power-up, with RF off, a StrongARM comparator behind a dynamic preamplifier (which amplifies the
+difference and lifts the common mode from VDD/3 before the latch fires) and the
+successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
+VREF. The search truncates, so a half-unit source in the DAC is dumped once CAL_DONE rises, which
+centres the residual. The bias holds VB's level node at 7/30 of VDD with a small loop, whose
+amplifier (`level_amp`) is a block of its own so that its loop gain can be measured with its real
+loads.
 
 ## Layout
 
@@ -81,8 +90,8 @@ made by `make picture` from that GDS.
 | TRIM_OUT[5:0], CAL_DONE | output | code at the DAC, search finished |
 
 The analog top `cells/channel.spice` has the pins VDD VSS RFIN VOUT VREF CODE5 to CODE0 STROBE
-DECISION. The search logic drives CODE and STROBE through kit standard-cell buffers and reads
-DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
+DECISION CAL_DONE. The search logic drives CODE, STROBE and CAL_DONE through kit standard-cell
+buffers and reads DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
 (`benches/sar_logic.inc`). RF must be off while the search runs.
 
 ## Results
@@ -137,7 +146,10 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   in `signoff/`. `.ci/run` calls it, and prints `signoff/pending` and its own wall time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
-- `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot.
+- `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot, and writes each
+  block's and the ten largest devices' shares of its variance to `build/noise/`.
+- `make crossings` runs each block's shortest bench once at the crossings of the specification's
+  ranges (`crossings/lundet.toml`, outside CI) and writes `doc/crossings.md`.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at
@@ -150,11 +162,12 @@ with numpy, scikit-rf, pytest and matplotlib.
 
 | path | contents |
 |---|---|
-| `cells/` | one block a file: `tcoil`, `cs_amp`, `det_core`, `rfcore`, `bias_ref`, `opamp`, `fbnet`, `trim_dac`, `comparator`, the top `channel`, and the lumped `inductor` model |
+| `cells/` | one block a file: `tcoil`, `cs_amp`, `det_core`, `rfcore`, `bias_core` and `level_amp` (joined in `bias_ref`), `opamp`, `fbnet`, `trim_dac`, `comparator`, the top `channel`, and the lumped `inductor` model |
 | `rtl/sar_trim.sv` | the offset search |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
-| `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `demo.py` |
+| `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
+| `crossings/` | `lundet.toml`, the sign-off configuration with the two corners of passives against transistors, for `make crossings` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes), `sweep_tt.png` (made by `make demo`), `rfcore_layout.png` (made by `make picture`) |
+| `doc/` | `design_review.rst` (review findings), `design_notes.md` (design failures and fixes), `sweep_tt.png` (made by `make demo`), `rfcore_layout.png` (made by `make picture`), `crossings.md` (made by `make crossings`) |
