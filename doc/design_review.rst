@@ -4,7 +4,8 @@ Design review
 The plan was reviewed three times before design work, each time by reviewers who had no part in it
 and were given only the specification and the plan. The first review found R1 to R9. A second
 reading of the plan found S1 to S4, and the plan was changed to fix them. The changed plan was then
-reviewed once more, which found N1 to N5. For milestone 0.2 the plan changed again, to lower the
+reviewed once more, which found N1 to N5. A review of the first cut, which read every file and ran
+the benches, found F1 to F6. For milestone 0.2 the plan changed again, to lower the
 detector's noise against its signal: the pair moved toward weak inversion, G fell, the op-amp's input
 pair grew, and a noise row, a StrongARM comparator, a loop-gain bench on the bias loop and a centred
 search residual were added. One fresh reviewer, given the specification and that changed plan, found
@@ -145,6 +146,46 @@ its bench and decks of its own and found C1.
      - tap x gain at most 2.5 at the highest-gain frequency; the ``power`` bench applies -10 dBm at
        1 GHz as well as 4 GHz.
      - ``headroom`` row at four corners.
+   * - F1
+     - The op-amp (43.6% of the variance of a 10 us average at VOUT at tt, its PMOS input pair 37.2%),
+       the four pair devices (35.5%) and the tails (19.0%) set the noise; MD1 alone gave 3 sigma of
+       7.4% of the -26 dBm rise.
+     - serious
+     - Pair near weak inversion, op-amp input pair of eight times the area, long tail units, the
+       feedback network at half the impedance (three recorded attempts in the design notes).
+     - ``noise_3sigma`` row at four corners; ``make noise`` writes the shares.
+   * - F2
+     - The sensitivity at 6 GHz is about 21% below that at 4 GHz, so the noise share there is higher.
+     - serious
+     - The ``noise`` bench prints the 6 GHz share as well.
+     - ``noise_3sigma_6ghz`` (printed); the model's ``cal_error``, not built yet.
+   * - F3
+     - The rise (3.5%) and the tap (0.0005) were met with almost no margin before layout, and the
+       crossings had not been run.
+     - serious
+     - Rise raised by the pair and the CS stage, the core drawn and the T-coil centred on its
+       extracted load, the crossings run.
+     - ``rise``, ``tap_min`` and ``tap_max`` rows on the extracted core; ``make crossings``
+       (``doc/crossings.md``).
+   * - F4
+     - All 40 offsets after the search lay between -4.54 and +0.33 mV, because the last decision
+       truncates.
+     - minor
+     - A half-unit DAC source that CAL_DONE dumps after the search.
+     - ``offset`` row, ten seeds at four corners.
+   * - F5
+     - The double-tail latch departed from the specification's StrongARM and had no review; its
+       offset was known at two corners.
+     - serious
+     - A StrongARM behind a dynamic preamplifier, its own block bench, and one fresh review (C1).
+     - ``comparator_offset`` (30 seeds at tt), ``comparator_offset_corners`` (ten seeds at the
+       others) and ``comparator_decision`` rows.
+   * - F6
+     - The loop in the bias that holds VB's level node at 7/30 of VDD had no stability shown.
+     - serious
+     - The level amplifier is a block of its own, and a loop-gain bench breaks the loop at its output
+       with both sides' real loads.
+     - ``bias_phase_margin`` row at four corners and at the crossings.
    * - P1
      - The fast corner has the least rise, and the changed plan gave noise figures at tt and slow_hot
        only. With its sizes the reviewer's decks put 3 sigma at about 11 to 12% of the -26 dBm rise at
