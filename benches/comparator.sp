@@ -24,6 +24,10 @@ XCMP inp inn strobe decision vdd 0 comparator
 XWDEC decision 0 cparasitic c=5f
 XLOAD sampled decision vdd 0 sg13g2_buf_1
 
+* The symmetric SR latch has a metastable operating point, and starting from it the transient
+* stopped on a too-small time step at the first strobe (ff, seed 6). The latch starts low instead.
+.nodeset v(xcmp.q)=0 v(xcmp.qb)={vdd}
+
 .control
 save v(decision) v(strobe) v(vdd)
 
