@@ -272,6 +272,13 @@ the last decision. The threshold moved by 0.11 to 0.26 mV toward repeating the p
 the fresh review of the comparator showed with second-strobe bisections (C1). The clkb-gated device
 now sits at VDD, which recharges the middle node at every strobe.
 
+## Comparator bench: a run started from the SR latch's metastable point
+
+In the first full CI run one of the 30 comparator runs at fast (seed 6) stopped with "timestep too
+small" at the first strobe. Its operating point had left the SR latch at its metastable point, with
+both outputs near 0.65 V. The bench now sets the latch's starting state with a `.nodeset`, and that
+run then gives 0.71 mV and 8.2 ns, as its neighbours do.
+
 ## Feedback network: resistor bodies tied to the global ground
 
 The plan's port list for `fbnet` has no VSS, so its first cut tied the `rppd` bodies and wire loads
