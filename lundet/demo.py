@@ -66,7 +66,7 @@ def plot(levels, vout_off, path):
     axes.set_xlabel("input power at 4 GHz (dBm)")
     axes.set_ylabel("VOUT rise above RF off (mV)")
     axes.grid(True, which="both", alpha=0.4)
-    axes.set_title("lundet at tt, schematic")
+    axes.set_title("lundet at tt, extracted RF core")
     figure.tight_layout()
     figure.savefig(path)
 
@@ -95,11 +95,11 @@ def main():
     rows += [f"| {level:.0f} | {vout:.4f} | {1000 * (vout - vout_off):.2f} |" for level, vout in levels]
     table = "\n".join(rows)
     summary = [
-        "Channel at tt from power-up (schematic, `signoff sim signoff/lundet.toml channel --corner tt`):",
+        "Channel at tt from power-up (extracted RF core, other blocks schematic, `signoff sim signoff/lundet.toml channel --corner tt`):",
         f"- offset after the search: {channel['offset_mv']:.2f} mV",
         f"- least output step between off, -30, -20 and -10 dBm: {channel['min_step_mv']:.2f} mV",
         "",
-        "Power sweep at tt (schematic, `signoff sim signoff/lundet.toml sweep --corner tt`):",
+        "Power sweep at tt (extracted RF core, other blocks schematic, `signoff sim signoff/lundet.toml sweep --corner tt`):",
         "",
         table,
     ]

@@ -58,7 +58,7 @@ of extracted wiring capacitance (`rfcore.wiring_fF`), of which 30.9 fF is on D, 
 15.0 fF on A. It passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads
 -14.33 dB at worst (slow_hot, `signoff run signoff/lundet_core.toml`). The rows below were run on
 the extracted core (`signoff sim signoff/lundet.toml BENCH --corner C -j 1`), with the other blocks
-as schematics, and beside them on the schematic (`--schematic`).
+as schematics, and beside them on the schematic without the core's wire loads (`--schematic`).
 
 | row | limit | extracted, worst corner | schematic, same corner |
 |---|---|---|---|
@@ -96,44 +96,63 @@ buffers and reads DECISION. In ngspice it runs inside the transient through `d_c
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with estimated wire loads, no
-layout yet), from the run `bash .ci/run` on a clean clone on 2026-12-21, which ran `signoff run` on
-both configurations in 490 s of wall time on 8 cores. The worst corner is given; corners are tt (1.2 V,
+The figures below come from the run `bash .ci/run` on a clean clone with an empty HOME on
+2026-12-22, which ran `signoff run` on both configurations: SIGNOFF OPEN on `signoff/lundet.toml`
+(everything that failed is on `signoff/pending`) and SIGNOFF PASS on `signoff/lundet_core.toml`, in
+1520 s of wall time on 8 cores shared with the crossings run, and 146 minutes of CPU. In
+`lundet.toml` the RF core is the netlist that Magic extracts from the drawn core, and every other
+block is its schematic with estimated wire loads. The worst corner is given; corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the
 kit's resistor and MIM corners.
 
-| row | limit | result, worst corner | run at | source |
-|---|---|---|---|---|
-| s11 | \|S11\| <= -10 dB, 1 to 6 GHz | -18.4 dB (fast) | four corners | schematic |
-| s11_10ghz (stretch) | \|S11\| <= -10 dB to 10 GHz | -13.0 dB (slow_hot) | four corners | schematic |
-| rise | >= 12 mV at -20 dBm, 4 GHz | 12.4 mV (fast), 21.2 mV at tt | four corners | schematic |
-| offset | within +-8 mV after trim | -4.54 to +0.33 mV | four corners, ten seeds each | schematic |
-| trim_step | <= 4 mV | 3.47 mV (fast) | four corners, ten seeds each | schematic |
-| offset_untrimmed (printed) | none | -10.7 to +54.0 mV | four corners, ten seeds each | schematic |
-| phase_margin | >= 55 deg | 71.6 deg (fast) | four corners | schematic |
-| settling | <= 300 ns to 2% | 136 ns (slow_hot), 89 ns (slow) | slow corners | schematic |
-| power | <= 4 mW at tt | 2.59 mW | tt | schematic |
-| startup | <= 5 us after the ramp | 0 us (settled before the ramp ends) | four corners | schematic |
-| sweep_monotonic | >= 0.1 mV a 4 dB step | 0.337 mV (-40 to -36 dBm) | tt | schematic |
-| channel | >= 0.1 mV between levels | 1.60 mV (fast), 2.75 mV at tt | four corners | schematic |
-| tap_min, tap_max (own rows) | 0.42 to 0.58 over 1 to 6 GHz | 0.449 (fast) to 0.580 (slow_hot) | four corners | schematic |
-| headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 252 mV (slow) | four corners | schematic |
-| core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -18.5 dB (fast) | four corners | extracted (`signoff run signoff/lundet_core.toml`) |
-| cal_error, model_match | +-0.5 dB | not built | | model, pending |
+| row | limit | result, worst corner | run at |
+|---|---|---|---|
+| s11 | \|S11\| <= -10 dB, 1 to 6 GHz | -14.56 dB (slow_hot) | four corners |
+| s11_10ghz (stretch) | \|S11\| <= -10 dB to 10 GHz | -9.27 dB (slow_hot), missed at slow and slow_hot | four corners |
+| rise | >= 12 mV at -20 dBm, 4 GHz | 17.4 mV (fast), 28.6 mV at tt, 34.0 mV at slow | four corners |
+| offset | within +-8 mV after trim | -2.24 to +1.78 mV | four corners, ten seeds each |
+| trim_step | <= 4 mV | 3.38 mV (fast) | four corners, ten seeds each |
+| offset_untrimmed (printed) | none | +12.7 to +57.4 mV | four corners, ten seeds each |
+| phase_margin | >= 55 deg | 67.4 deg (fast) | four corners |
+| settling | <= 300 ns to 2% | 215 ns (slow_hot), 190 ns (slow) | slow corners |
+| power | <= 4 mW at tt | 3.55 mW | tt |
+| startup | <= 5 us after the ramp | 0 us (settled before the ramp ends) | four corners |
+| sweep_monotonic | >= 0.1 mV a 4 dB step | 0.419 mV | tt |
+| channel | >= 0.1 mV between levels | 2.06 mV (fast), 4.72 mV at best | four corners |
+| tap_min, tap_max (own rows) | 0.42 to 0.58 over 1 to 6 GHz | 0.441 (fast) to 0.553 (slow_hot) | four corners |
+| headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 187 mV (slow) | four corners |
+| bias_phase_margin (own row) | >= 55 deg | 85.8 deg (tt) | four corners |
+| noise_3sigma (own row) | 3 sigma of a 10 us reading <= 8% of the -26 dBm rise, 4 GHz | 7.95% (fast), 4.31% at best | four corners |
+| noise_3sigma_6ghz (printed) | none | 11.3% (fast), 6.33% at best | four corners |
+| compression (printed) | none | 15.8% (slow), 4.84% at best | four corners |
+| comparator_offset (own row) | sigma <= 1 mV | 0.542 mV | tt, 30 seeds |
+| comparator_offset_corners (own row) | sigma <= 1 mV | 0.749 mV (fast) | other three corners, ten seeds each |
+| comparator_decision (own row) | <= 20 ns for 0.5 mV | 13.4 ns (slow_hot) | four corners |
+| core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -14.33 dB (slow_hot) | four corners |
+| cal_error, model_match | +-0.5 dB | not built | model, pending |
 
-The detector's noise is an estimate from `.noise` (`make noise`, schematic): a 10 us average has a
-sigma of 0.44 mV at tt and 0.47 mV at slow_hot with flicker from 1 Hz, 25 to 30% of the -26 dBm
-rise for 3 sigma. The calibrated-error row cannot be met until the pair is enlarged for flicker
-(`doc/design_notes.md`). The rise at fast and the tap at slow_hot meet their rows with little margin.
-At -10 dBm and tt the output rises 20% more at 1 GHz than at 4 GHz (251 against 209 mV, from
-`power` and `rise` at the reset code), because the tap is flat over the band (0.47 to 0.51 at tt)
-while the CS gain falls with frequency. The curve below is the sweep at tt, made by `make demo`
-(`doc/sweep_tt.png`, schematic).
+`lundet_core.toml` also passed DRC, LVS (27 devices and 9 ports), extraction (434.9 fF of wiring,
+10787 um2) and its planted layout fault, which LVS catches. The planted start-up fault of
+`lundet.toml` is caught as well.
+
+The noise figures are `.noise` estimates, because ngspice's devices are silent in a transient. The
+noise row is met with little margin at fast, and at 6 GHz the same noise is 11.3% of the rise there.
+The pair near weak inversion that brought the noise down also compresses: at slow the -10 dBm rise
+is 15.8% short of ten times the -20 dBm rise, which by a quadratic fit is about 0.27 dB of error
+after two-point calibration. The cal_error row of the model will judge the two together. The
+untrimmed offset is mostly systematic, because the reference side of the difference amplifier pulls
+VREF below VDD/3 (`doc/design_notes.md`). At -10 dBm and tt VOUT reaches 0.743 V at 1 GHz against
+0.664 V at 4 GHz (`power`), because the tap is flat over the band while the CS gain falls with
+frequency. At the five
+crossings of the specification's ranges (`doc/crossings.md`, `make crossings`, extracted core) every
+row that holds at the four corners held too, and the least rise was 14.98 mV. The supply power,
+a row stated at tt, reached 4.56 mW at ss, 1.32 V and -10 C. The curve below is the sweep at tt, made by
+`make demo` (`doc/sweep_tt.png`).
 
 ![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)
 
-What is not built yet (the model, the logic's own bench and flow, two planted faults) is listed in
-`signoff/pending`, which CI prints.
+What is not built yet (the model, the logic's own bench and flow, two planted faults) and the
+T-coil's missed +-10% spread check are listed in `signoff/pending`, which CI prints.
 
 ## Use
 

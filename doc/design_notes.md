@@ -193,6 +193,19 @@ stays at the unloaded VDD/3. The search trims this out, and it is the larger par
 offset (`trim` at tt, schematic: +35 to +44 mV over two seeds). It takes about 40% of the trim range
 of +-96 mV. Halving the network's impedance for noise doubled it.
 
+## Crossings: what the corners did not show
+
+`make crossings` ran s11, rise, power, startup, pm, bias_pm, trim (two seeds) and channel once at
+each of five crossings of the ranges, on the drawn core's extraction (`doc/crossings.md`). No block
+stopped working, and every row that holds at all four corners held there too. The least rise was
+14.98 mV (ff, bcs passives, 1.08 V, 85 C) and the least tap 0.428 (ss, bcs passives, -10 C). Two
+figures went past a limit that does not apply there:
+
+- Supply power reached 4.56 mW at ss, wcs, 1.32 V and -10 C. The power row is stated at the typical
+  corner (3.55 mW), so this is printed, not judged. Most of it is the CS stage at 1.32 V.
+- S11 to 10 GHz, a stretch row, read -9.2 to -9.6 dB at three crossings with wcs passives or the
+  fast transistors at high supply, as it does at slow and slow_hot.
+
 ## Comparator: a plain StrongARM missed the 1 mV offset budget
 
 The first cell was a plain StrongARM with a PMOS input pair (40/1 um). With both inputs near VDD/3
@@ -431,8 +444,10 @@ That network fails the module's own check. Over a spread of +-10% on every passi
 one, the tap spans 0.416 to 0.538 and |S11| reaches -12.5 dB, against 0.42 and -15 dB. No R1 from 70
 to 200 ohm, R3 from 1 to 20 kohm or C from 80 to 170 fF passes both on this load. The fitted load
 scaled to 0.75, near the old stage, misses the tap by 0.001 at best. The four corners of the `s11`
-bench stay inside both rows (below), so we have left the check as it is. Seven tests of
-`tests/test_tcoil.py` fail on it.
+bench stay inside both rows (below), so we have left the check as it is. The channel's network is
+now sized without the check, and the check fails on its own: `python3 -m lundet.tcoil` exits 1 with
+the spread, and the two tests of `tests/test_tcoil.py` that assert the spread are listed misses
+(`tcoil-spread` in `signoff/pending`).
 
 | row | limit | extracted | schematic |
 |---|---|---|---|
