@@ -2,9 +2,9 @@
 
 * INPUT FILTERS
 * Each strobe moves both filter capacitors by up to 0.1 V in common mode. INP gets an
-* extra 20 kohm, equal to VCM's Thevenin resistance, so both sides recover with the same
-* time constant and the kick leaves no difference behind. INP must therefore be the
-* low-impedance input.
+* extra 20 kohm, close to VREF's source resistance (the divider's 20 kohm, about 15 kohm with
+* the feedback network beside it), so both sides recover with nearly the same time constant
+* and the kick leaves little difference behind. INP must therefore be the low-impedance input.
 XRp INP inp_s VSS rppd w=0.5u l=38.9u                  ; 20 kohm
 XRp2 inp_s inp_f VSS rppd w=0.5u l=97.2u               ; 50 kohm
 XRn INN inn_f VSS rppd w=0.5u l=97.2u
