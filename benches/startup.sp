@@ -9,7 +9,7 @@ Rsupply supply vdd 2
 Xbias ibcs itail ioa idac vb vcm vdd 0 bias_ref
 
 * NEXT STAGES
-XMcs ibcs ibcs 0 0 sg13_lv_nmos w=10u l=0.5u          ; cs_amp bias device
+XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u        ; cs_amp bias device
 XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:4
 XMtail sd itail 0 0 sg13_lv_nmos w=96u l=6u ng=16
 XMpair vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4      ; MD2

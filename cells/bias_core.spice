@@ -3,8 +3,8 @@
 * BETA MULTIPLIER
 * The short device's threshold is about 0.2 V above the long one's, and that
 * difference over the rsil resistor sets the current. The current then follows
-* mobility over process and temperature, so the detector pair's Vov stays near
-* 0.2 V where a single-threshold beta multiplier would let it grow as 1/(mu R).
+* mobility over process and temperature, so the detector pair's inversion level
+* stays put where a single-threshold beta multiplier would move it as 1/(mu R).
 XMmirror pbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 XMfeed nbias pbias VDD VDD sg13_lv_pmos w=8u l=2u ng=4
 XMshort nbias nbias VSS VSS sg13_lv_nmos w=10u l=0.15u ng=2   ; high threshold from halo roll-up

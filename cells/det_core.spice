@@ -17,8 +17,8 @@ XMR2 VDD VB SR VSS sg13_lv_nmos w=12u l=0.75u ng=4
 
 * TAILS
 * Each tail is four units of the diode, 29 uA. Below 39 uA the pair moves deeper into weak
-* inversion and its flicker falls against delta; it also compresses more at -10 dBm (about 9%
-* at ss and -10 C), which is where we stopped. The long units keep the tails' gm under the
+* inversion and its flicker falls against delta, but it also compresses more at -10 dBm
+* (15.8% at slow on the drawn core), which is where we stopped. The long units keep the tails' gm under the
 * pair's, so less of their flicker current reaches SD and SR.
 XTB ITAIL ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4   ; W/L 4 for headroom, 144 um2 for flicker
 XTD1 SD ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4

@@ -41,8 +41,8 @@ XRfb8 fb7 OUT VSS rppd w=1u l=38.65u
 XRfb9 fb7 OUT VSS rppd w=1u l=38.65u
 
 * LEAD CAPACITORS
-* The op-amp's large input pair puts about 3 pF on INN, which with Rin || Rf would take 30 to
-* 50 degrees from the loop at its crossover. Cf across each Rf cancels that pole. Both sides
+* The op-amp's large input pair puts pF of gate capacitance on INN, which with Rin || Rf took
+* 30 to 40 degrees from the loop at its crossover in block runs. Cf across each Rf cancels that pole. Both sides
 * carry one, so the difference gain rolls off alike, near 5 MHz.
 XCfb INN OUT cap_cmim w=17u l=17u                    ; 0.44 pF
 XCref INP VCM cap_cmim w=17u l=17u
