@@ -99,7 +99,7 @@ buffers and reads DECISION. In ngspice it runs inside the transient through `d_c
 The figures below come from the run `bash .ci/run` on a clean clone with an empty HOME on
 2026-12-22, which ran `signoff run` on both configurations: SIGNOFF OPEN on `signoff/lundet.toml`
 (everything that failed is on `signoff/pending`) and SIGNOFF PASS on `signoff/lundet_core.toml`, in
-1220 s of wall time on 8 cores and 152 minutes of CPU (the `times` line that `.ci/run` prints). In
+1043 s of wall time on 8 cores and 130 minutes of CPU (the `times` line that `.ci/run` prints). In
 `lundet.toml` the RF core is the netlist that Magic extracts from the drawn core, and every other
 block is its schematic with estimated wire loads. The worst corner is given; corners are tt (1.2 V,
 27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the
