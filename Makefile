@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
-.PHONY: all setup pytest signoff test demo noise crossings layout picture clean
+.PHONY: all setup pytest signoff test demo noise crossings layout picture flow clean
 
 all: build/sar_trim.vvp
 
@@ -62,6 +62,10 @@ noise: setup
 # EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: setup all layout
 	$(PYTHON) -m lundet.crossings
+
+# SEARCH LOGIC THROUGH THE STOCK OPENROAD FLOW
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

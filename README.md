@@ -183,6 +183,7 @@ with numpy, scikit-rf, pytest and matplotlib.
 |---|---|
 | `cells/` | one block a file: `tcoil`, `cs_amp`, `det_core`, `rfcore`, `bias_core` and `level_amp` (joined in `bias_ref`), `opamp`, `fbnet`, `trim_dac`, `comparator`, the top `channel`, and the lumped `inductor` model |
 | `rtl/sar_trim.sv` | the offset search |
+| `flow/` | the offset search through OpenROAD-flow-scripts for ihp-sg13g2: `run.sh` (the flow and its figures, `make flow`), `config.mk`, `sar_trim.sdc`, `tracks.tcl`, `fastroute.tcl`, `slack.tcl` (slack at one corner) |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
 | `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
