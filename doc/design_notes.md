@@ -471,3 +471,69 @@ The stretch row s11_10ghz is now missed at slow (-9.49 dB) and slow_hot (-9.27 d
 first cut's T-coil and stage it read -13.1 dB at slow_hot on the extracted core. At -10 dBm and slow
 the output compresses by 15.8% (`power`, extracted), which we expect comes from D sitting at
 0.27 V there.
+
+## Flow: the offset search through the stock OpenROAD flow
+
+`flow/run.sh` (or `make flow`) takes `rtl/sar_trim.sv` through OpenROAD-flow-scripts for
+ihp-sg13g2, from the SystemVerilog (read by slang) to the routed design with the flow's own OpenRCX
+parasitics. It works in `build/flow/orfs`, or in `$SIGNOFF_DIR` when the `flow` bench runs it, and
+clears that folder first. The flow repairs at the platform's slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty corners together, with a hold margin of 0.1 ns. The router's seed is fixed
+(`OR_SEED = 1`), and two runs gave the same DEF. Then the script reads the violation count from the
+detailed router's metrics, checks it against `5_route_drc.rpt`, and judges setup and hold in one
+OpenROAD session for each corner. Each session loads that corner's Liberty alone, the committed SDC
+and `6_final.spef`, with propagated clocks and a derate of 0.95 early and 1.05 late. The script
+exits 1 when the flow fails, a file is missing, the two counts differ or a figure can't be read, and
+a slack that the timer reports with no constrained path counts as unreadable.
+
+For this kit we set the following:
+
+- a 140 um die with a 100 um core, because the platform's power ring needs about 20 um outside the
+  core (the cells fill 22% of it);
+- tracks at 0.48 um across and 0.42 um up on Metal1 to Metal5, on the cells' grid, and a global
+  routing adjustment of 0.3;
+- clock-tree clusters of 8 sinks at most, because Liberty limits every net to a fanout of 8, and
+  buffers every 100 um;
+- fill cells without decap cells, because decap cells beside fill break rule M1.b.
+
+The SDC is `flow/sar_trim.sdc`. Every input is driven by `sg13g2_buf_1` and every output carries
+10 fF, about a kit buffer's input and its wire.
+
+| port | constraint | reason |
+|---|---|---|
+| clk | 100 ns, uncertainty 0.5 ns setup and 0.1 ns hold | the search clock is 10 MHz |
+| cmp | input delay 30 ns max, 0 ns min | the comparator decides within 20 ns of the strobe, which leaves on a clock edge |
+| code, cmp_clk, done | output delay 20 ns max, 0 ns min | a fifth of the cycle for the buffers and the DAC or comparator behind them |
+| rst_n | max delay 10 ns, latency ignored, no hold check | released with no relation to clk (below) |
+| ovr, code_in | false path | set before the search and held, and they reach only the code outputs through the mux |
+
+The reset is released asynchronously, so its recovery check is replaced by a bound on the reset
+net. With every register reached within 10 ns, the release lands in two adjacent cycles at most.
+This is safe because only the wait counter moves in the first 32 cycles after reset, and a bit that
+leaves reset one cycle late lengthens the wait by one cycle. The floorplan and the slack sessions
+warn that these eight inputs (rst_n, ovr, code_in) have no input delay, which is expected. The RTL
+gave no other complaint. Yosys found no latches and no problems in its check, and slang printed no
+warnings.
+
+The figures below were printed by `signoff sim signoff/lundet.toml flow --corner tt --out
+build/flow_tt -j 2`, and `bash flow/run.sh` printed the same. The worst setup path at both corners
+is the reset bound. The worst path on clk itself is the comparator input, with 68.3 ns of slack at
+slow and 69.0 ns at fast. The worst hold path is a counter bit at fast, met by 0.097 ns after the
+0.1 ns hold uncertainty. The flow placed six hold delay cells, one of them on cmp.
+
+| figure | value |
+|---|---|
+| route_violations | 0 |
+| setup_slack_slow_ns | 8.527 |
+| hold_slack_slow_ns | 0.372 |
+| setup_slack_fast_ns | 9.382 |
+| hold_slack_fast_ns | 0.097 |
+
+The routed block has 132 cells, five of them clock buffers. One run of `bash flow/run.sh` took 62
+to 71 s of wall time and about 77 to 87 s of CPU time (user and system) with `NUM_CORES=2`. Detailed
+routing takes 16 s of it.
+
+The script stops at the flow's final report, so metal density fill, the GDS and KLayout's DRC and LVS
+are not run. The figures need none of them, and the stock `make lvs` fails as installed. Timing uses
+the flow's nominal extraction rules at both corners rather than separate minimum and maximum RC,
+which the 5% derate is meant to cover.
