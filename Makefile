@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
-.PHONY: all setup pytest signoff test demo noise crossings layout picture clean
+.PHONY: all setup pytest signoff test demo noise crossings layout picture logic clean
 
 all: build/sar_trim.vvp
 
@@ -12,6 +12,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 build/sar_trim.vvp: rtl/sar_trim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# SEARCH LOGIC'S TESTBENCH AND RESET TEST IN ICARUS
+logic:
+	bash tb/run.sh
 
 # RF CORE LAYOUT
 layout: build/gds/rfcore.gds
