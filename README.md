@@ -5,8 +5,8 @@ on a wearable tissue-sensing chip. It turns the RF power at its 50 ohm input int
 a reference, which a two-point calibration turns into power. It is built on IHP SG13G2 with the
 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, and works from 1.08 to 1.32 V
 and -10 to 85 C. This release is milestone 0.2: the whole channel in transistors at every corner and
-over mismatch, with its RF core drawn, extracted and simulated again. The model, the logic's own
-bench and its flow come next.
+over mismatch, with its RF core drawn, extracted and simulated again. The search logic now has its
+own testbench and reset test. The model and the logic's flow come next.
 
 ## Design
 
@@ -86,13 +86,17 @@ made by `make picture` from that GDS.
 | VREF | output | VCM (VDD/3) for a pseudo-differential ADC, high-impedance load only |
 | CLK | input | search clock, 10 MHz |
 | RST_N | input | low holds the search at code 100000, the rising edge starts it |
-| TRIM_OVR, TRIM_IN[5:0] | input | when TRIM_OVR is high the DAC takes TRIM_IN |
-| TRIM_OUT[5:0], CAL_DONE | output | code at the DAC, search finished |
+| TRIM_OVR | input | high makes the DAC take TRIM_IN at once, during or after a search; low returns the search's code |
+| TRIM_IN[5:0] | input | DAC code under override |
+| TRIM_OUT[5:0] | output | code at the DAC (CODE5 to CODE0 of `channel`) |
+| CAL_DONE | output | high once the search has finished, which also dumps the DAC's half unit |
 
 The analog top `cells/channel.spice` has the pins VDD VSS RFIN VOUT VREF CODE5 to CODE0 STROBE
 DECISION CAL_DONE. The search logic drives CODE, STROBE and CAL_DONE through kit standard-cell
 buffers and reads DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
-(`benches/sar_logic.inc`). RF must be off while the search runs.
+(`benches/sar_logic.inc`). RF must be off while the search runs. The search takes 86 clock cycles
+from the release of RST_N. A search that ends at code 0 or 63 is reported as out of range, because
+the raw offset was then at or beyond an end of the trim range (about 32 steps either side of VREF).
 
 ## Results
 
@@ -131,6 +135,9 @@ kit's resistor and MIM corners.
 | core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -14.33 dB (slow_hot) | four corners |
 | cal_error, model_match | +-0.5 dB | not built | model, pending |
 
+The logic's rows were run later, on their own (`signoff sim signoff/lundet.toml logic --corner tt`):
+logic_bench reads 0 failed checks of 34964 and logic_reset 0 unknown outputs, both in Icarus.
+
 `lundet_core.toml` also passed DRC, LVS (27 devices and 9 ports), extraction (434.9 fF of wiring,
 10787 um2) and its planted layout fault, which LVS catches. The planted start-up fault of
 `lundet.toml` is caught as well.
@@ -151,7 +158,7 @@ a row stated at tt, reached 4.56 mW at ss, 1.32 V and -10 C. The curve below is 
 
 ![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)
 
-What is not built yet (the model, the logic's own bench and flow, two planted faults) and the
+What is not built yet (the model, the logic's flow, the model's planted fault) and the
 T-coil's missed +-10% spread check are listed in `signoff/pending`, which CI prints.
 
 ## Use
@@ -165,6 +172,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   in `signoff/`. `.ci/run` calls it, and prints `signoff/pending` and its own wall time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
+- `make logic` runs the search logic's testbench and reset test in Icarus (`tb/run.sh`, the `logic`
+  bench) and prints `failures` and `unknown_outputs`.
 - `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot, and writes each
   block's and the ten largest devices' shares of its variance to `build/noise/`.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
@@ -183,6 +192,7 @@ with numpy, scikit-rf, pytest and matplotlib.
 |---|---|
 | `cells/` | one block a file: `tcoil`, `cs_amp`, `det_core`, `rfcore`, `bias_core` and `level_amp` (joined in `bias_ref`), `opamp`, `fbnet`, `trim_dac`, `comparator`, the top `channel`, and the lumped `inductor` model |
 | `rtl/sar_trim.sv` | the offset search |
+| `tb/` | `sar_trim_tb.sv` (self-checking testbench of the search), `channel_model.sv` (behavioural DAC, output and comparator), `sar_trim_reset_tb.sv` (reset test), `run.sh` (compiles and runs both) |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
 | `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
