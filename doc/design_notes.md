@@ -471,3 +471,75 @@ The stretch row s11_10ghz is now missed at slow (-9.49 dB) and slow_hot (-9.27 d
 first cut's T-coil and stage it read -13.1 dB at slow_hot on the extracted core. At -10 dBm and slow
 the output compresses by 15.8% (`power`, extracted), which we expect comes from D sitting at
 0.27 V there.
+
+## Logic: the search's testbench and reset test
+
+`tb/sar_trim_tb.sv` runs `rtl/sar_trim.sv` in Icarus against `tb/channel_model.sv`, a behavioural
+channel. The model's output is VOUT - VCM = raw offset + (code - 32) x step, plus half a step once
+CAL_DONE is high. VOUT rises with the code as in `trim_dac`, where a low bit feeds its unit into the
+op-amp's inverting node. The comparator decides 20 ns after each strobe (the comparator_decision
+limit), with an input offset and, in some cases, Gaussian noise from `$dist_normal` with a fixed
+seed. Its output is unknown until its first strobe, as the SR latch is on silicon.
+
+The figures typed into the bench come from the signoff run of `signoff/lundet.toml` on a clean
+clone at commit 5172873:
+
+- steps of 2.4, 2.7, 3.0 and 3.38 mV (trim_step reached 3.38 mV at fast and was smaller elsewhere)
+- untrimmed offsets of +12.7 and +57.4 mV, the ends of offset_untrimmed over 40 seeds
+- comparator offsets of 0 and +-2.25 mV, three times the 0.749 mV sigma at fast (0.542 mV at tt)
+
+No transient run gives the decision noise, so we took a sigma of 1 mV, above both offset sigmas.
+
+Every search is checked on these points, each counted as one check:
+
+| check | expected |
+|---|---|
+| reset | RST_N low sets code 100000 and CAL_DONE and the strobe low at once, and holds them over clock edges |
+| completion | CAL_DONE rises within 200 cycles of the release |
+| strobes | six, each one cycle wide |
+| wait | first strobe 40 cycles after the release (32 wait, 8 settle) |
+| settle | each later strobe 8 cycles after its trial code is applied |
+| CAL_DONE low | from the release until the last decision |
+| CAL_DONE timing | rises at the edge that takes the last decision |
+| after CAL_DONE | done stays high, no strobe, code held for 30 cycles |
+| search steps | each trial code is the kept bits with the bit under test set, every decision is known, and a high decision clears its bit |
+| final code | equals the noiseless reference, which is 0 above the trim range and 63 below it |
+| residual | within the bound below, for raw offsets inside the trim range |
+
+The residual bound is |VOUT - VCM| <= step/2 + |comparator offset| after CAL_DONE. The search leaves
+VOUT in the step just below the comparator's threshold, and the half unit dumped by CAL_DONE moves it
+to the middle of that step. A noisy decision can be wrong only where the noise exceeds the distance
+to the threshold, so with noise we add 4 sigma. The largest noise drawn in the run was 3.64 sigma,
+and it turned over 369 decisions.
+
+The cases are raw offsets from -129.6 to +128.8 mV in 1.9 mV steps at every step and comparator
+offset, the two ends of the trim range from 0.2 mV inside and outside, 100 mV beyond each end, and
+the two untrimmed extremes. The noisy cases sweep -20 to +62 mV in 0.5 mV steps with comparator
+offsets of 0 and -1.63 mV (three tt sigmas). Resets are applied in the wait, in two settles, while
+a strobe is high and after CAL_DONE, and the restarted search is judged in full. The override is
+checked during the wait and two settles (the code takes TRIM_IN at once, follows each change and
+returns to the search's code when TRIM_OVR falls, and the search still ends at the right code),
+after a search over all 64 codes, and held through a whole search, whose own code then ends at 0.
+The bench prints each failed check and `failures = N`.
+
+`tb/sar_trim_reset_tb.sv` asserts RST_N after time zero and checks all eight outputs for X or Z
+before any clock edge, over three clock edges in reset, after the release before the first edge,
+at every cycle of a search whose cmp is unknown until the first strobe, and at a second reset with
+cmp unknown. It prints `unknown_outputs = N`, the number of output bits ever seen unknown. Note that
+RST_N is driven low from an unknown level 5 ns after time zero. A reset set low by its declaration
+gives the RTL's `negedge rst_n` no event, and the outputs then stay unknown in Icarus until the first
+clock edge, whereas the flip-flops' reset on silicon acts on its level.
+
+`tb/run.sh` compiles and runs both with `iverilog -g2012` and `vvp`, and exits non-zero when a
+compile or run fails or a figure line is missing. `signoff sim signoff/lundet.toml logic --corner tt`
+reads failures = 0 (34964 checks) and unknown_outputs = 0. The planted fault
+`tests/faults/settle_count.patch` ends the settle count at 8, and the bench then counts 6128
+failures. Copies of the RTL with the comparator's polarity inverted, the wrong bit cleared, a wait
+of 33 cycles, a seventh strobe before CAL_DONE, the override mux removed and a synchronous reset were each
+caught as well. The bench found no fault in `rtl/sar_trim.sv`.
+
+The first run counted 6998 failed checks, all caused by the bench itself. Icarus 13 returns 1 for `$isunknown`
+of a concatenation even when every bit is known, so the model's comparator held its output unknown.
+The search's `if (cmp)` reads an unknown decision as low, so every bit was kept and every search
+ended at 63 without any unknown output. The model now tests each signal alone, and the search-step
+check requires a known decision at every strobe, because RTL simulation would otherwise hide one.
