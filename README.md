@@ -136,7 +136,9 @@ kit's resistor and MIM corners.
 | cal_error, model_match | +-0.5 dB | not built | model, pending |
 
 The logic's rows were run later, on their own (`signoff sim signoff/lundet.toml logic --corner tt`):
-logic_bench reads 0 failed checks of 34964 and logic_reset 0 unknown outputs, both in Icarus.
+logic_bench reads 0 failed checks of 34964 and logic_reset 0 unknown outputs, both in Icarus. The
+planted logic fault, a settle count one cycle too long, raises logic_bench to 6128 failed checks and
+is caught (`signoff run signoff/lundet.toml --only faults`).
 
 `lundet_core.toml` also passed DRC, LVS (27 devices and 9 ports), extraction (434.9 fF of wiring,
 10787 um2) and its planted layout fault, which LVS catches. The planted start-up fault of
