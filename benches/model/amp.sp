@@ -1,0 +1,58 @@
+lundet model, difference amplifier: output against the pair's open-circuit source voltages
+.include cells/bias_ref.spice
+
+.param v_sd = 0.28
+.param v_sr = 0.28
+.param rs_sd = 1.6k
+.param rs_sr = 1.6k
+.csparam sd_low = {v_sd - 1m}
+.csparam sd_high = {v_sd + 1m}
+.csparam sr_low = {v_sr - 1m}
+.csparam sr_high = {v_sr + 1m}
+
+VDD vdd 0 {vdd}
+XFB sd sr inp inn vout vcm 0 fbnet
+XOA inp inn vout ioa vdd 0 opamp
+XDAC c5 c4 c3 c2 c1 c0 done inn idac vdd 0 trim_dac
+XBIAS ibcs itail ioa idac vb vcm vdd 0 bias_ref
+CLOAD vout 0 2p
+
+* PAIR AS ITS THEVENIN SOURCE
+VSD sd_open 0 {v_sd}
+RSD sd_open sd {rs_sd}
+VSR sr_open 0 {v_sr}
+RSR sr_open sr {rs_sr}
+
+* CODE 100000, SEARCH DONE
+VC5 c5 0 {vdd}
+VC4 c4 0 0
+VC3 c3 0 0
+VC2 c2 0 0
+VC1 c1 0 0
+VC0 c0 0 0
+VDONE done 0 {vdd}
+
+* BIAS LOADS
+XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u           ; cs_amp bias device
+XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4      ; det_core mirror
+
+* WIRE LOADS
+XWSD sd 0 cparasitic c=8f
+XWSR sr 0 cparasitic c=8f
+XWINP inp 0 cparasitic c=5f
+XWINN inn 0 cparasitic c=8f
+XWOUT vout 0 cparasitic c=20f
+XWREF vcm 0 cparasitic c=20f
+
+.control
+* Each source steps 1 mV either side of its operating value, and the slope is the gain
+dc VSD $&sd_low $&sd_high 1m
+let gain_sd = (v(vout)[2] - v(vout)[0])/2m
+let vout_mid = v(vout)[1]
+echo "op_vout = $&vout_mid"
+echo "gain_sd = $&gain_sd"
+dc VSR $&sr_low $&sr_high 1m
+let gain_sr = (v(vout)[2] - v(vout)[0])/2m
+echo "gain_sr = $&gain_sr"
+.endc
+.end

@@ -1,0 +1,172 @@
+"""The model bench: block runs at the corner, the channel model, its calibrated error and its check."""
+
+import json
+import sys
+
+import numpy as np
+
+from lundet import blockruns, model
+from lundet.blockruns import DECKS, RunError, figure, rows, run_deck, write_deck
+
+DETECTOR_LEVELS = 8
+MATCH_DBM = (-26.0, -18.0, -10.0)   # the first is the noise rows' level
+MATCH_LEVEL = "200n"       # each RF-on segment of the channel run
+
+
+def operating_point(folder, header, netlist):
+    text = run_deck(write_deck(DECKS / "op.sp", folder, header, netlist))
+    point = {name: figure(text, f"op_{name}", "op.sp")
+             for name in ("vout", "vref", "sd", "sr", "inp", "inn", "vout_code0", "vout_code63")}
+    ac = rows(text, "ac", 3, "op.sp")
+    noise_frequency, noise_density = blockruns.read_density(folder / "noise_vout.txt")
+    return point, ac, noise_frequency, noise_density
+
+
+def detector(folder, header, netlist, point, levels_dbm):
+    params = {"v_inp": point["inp"], "v_inn": point["inn"], "v_out": point["vout"]}
+    params.update({f"p{k + 1}": f"{p:.3f}" for k, p in enumerate(levels_dbm)})
+    text = run_deck(write_deck(DECKS / "detector.sp", folder, header, netlist, params))
+    found = {name: figure(text, name, "detector.sp")
+             for name in ("op_sd", "op_sr", "op_isd", "op_isr", "rs_sd", "rs_sr")}
+    for node in ("sd", "sr"):
+        if abs(found[f"op_{node}"] - point[node]) > 1e-4:
+            raise RunError(f"detector.sp: {node.upper()} sits at {found[f'op_{node}']:.5f} V, "
+                           f"the channel's at {point[node]:.5f} V")
+    table = rows(text, "level", 3, "detector.sp")
+    if list(table[:, 0]) != list(range(DETECTOR_LEVELS + 1)):
+        raise RunError("detector.sp: levels missing or out of order")
+    return found, table[:, 1], table[:, 2]
+
+
+def amplifier(folder, header, netlist, found):
+    # open-circuit voltage = node voltage + source resistance times the current drawn from it
+    params = {"v_sd": found["op_sd"] + found["rs_sd"] * found["op_isd"],
+              "v_sr": found["op_sr"] + found["rs_sr"] * found["op_isr"],
+              "rs_sd": found["rs_sd"], "rs_sr": found["rs_sr"]}
+    text = run_deck(write_deck(DECKS / "amp.sp", folder, header, netlist, params))
+    return {name: figure(text, name, "amp.sp") for name in ("op_vout", "gain_sd", "gain_sr")}
+
+
+def transistor_check(folder, header, netlist):
+    params = {f"p{k + 1}": f"{p:.3f}" for k, p in enumerate(MATCH_DBM)}
+    params["t_level"] = MATCH_LEVEL
+    text = run_deck(write_deck(DECKS / "channel.sp", folder, header, netlist, params))
+    table = rows(text, "level", 2, "channel.sp")
+    if list(table[:, 0]) != list(range(len(MATCH_DBM) + 1)):
+        raise RunError("channel.sp: levels missing or out of order")
+    return table[1:, 1] - table[0, 1]
+
+
+def build(folder, header, netlist):
+    """Every block run of the corner, and the channel model made of them."""
+    point, ac, noise_frequency, noise_density = operating_point(folder, header, netlist)
+    frequency, tap, transfer = ac[:, 0], ac[:, 1], ac[:, 2]
+    at_4ghz = np.interp(4e9, frequency, transfer)
+
+    # 4 GHz levels from -26 dBm up to 1 dB past the largest amplitude any frequency needs at -10 dBm
+    top = model.SPAN_DBM[1] + 20 * np.log10(np.max(transfer) / at_4ghz) + 1.0
+    levels_dbm = np.linspace(model.SPAN_DBM[0], top, DETECTOR_LEVELS)
+    found, sd, sr = detector(folder, header, netlist, point, levels_dbm)
+    amp = amplifier(folder, header, netlist, found)
+    if abs(amp["op_vout"] - point["vout"]) > 1e-3:
+        raise RunError(f"amp.sp: VOUT {amp['op_vout']:.4f} V against the channel's {point['vout']:.4f} V")
+
+    # SR moves a little with VB, and enters through its own gain
+    shifts = (sd[1:] - sd[0]) + amp["gain_sr"] / amp["gain_sd"] * (sr[1:] - sr[0])
+    amplitudes = at_4ghz * model.incident_amplitude(levels_dbm)
+    law, misfit = model.fit_shift(amplitudes, shifts)
+
+    channel = model.Channel(
+        frequency=frequency, transfer=transfer, shift=law, gain=amp["gain_sd"],
+        vref=point["vref"], output_at_reset=point["vout"],
+        step=(point["vout_code63"] - point["vout_code0"]) / (model.CODES - 1),
+        noise_frequency=noise_frequency, noise_density=noise_density)
+    blocks = {"point": point, "tap": tap, "found": found, "amp": amp, "levels_dbm": levels_dbm,
+              "amplitudes": amplitudes, "shifts": shifts, "misfit": misfit}
+    return channel, blocks
+
+
+def finite(values):
+    """Values for the JSON record, with an unbounded error as null."""
+    return [float(v) if np.isfinite(v) else None for v in values]
+
+
+def report(channel, blocks, measured):
+    """The model's figures, as 'name = number' lines, and a record for the datasheet."""
+    errors = model.channel_errors(channel)
+    quiet = model.channel_errors(channel, noise=False)
+    errors_32 = model.channel_errors(channel, span=model.SPAN_32_DBM)
+    cal_error, cal_at = model.worst(errors)
+    quiet_error, quiet_at = model.worst(quiet)
+    cal_error_32, _ = model.worst(errors_32)
+    if not np.isfinite(cal_error):
+        raise model.ModelError(f"3 sigma of the noise exceeds the signal at {cal_at / 1e9:g} GHz")
+    match = model.match(channel, np.array(MATCH_DBM), measured)
+    code, residual = channel.trim()
+    sigma_reading = channel.sigma(model.READING)
+    sigma_cal = channel.sigma(model.CALIBRATION)
+    rise_26 = {f: channel.rise(f, -26.0) for f in model.FREQUENCIES}
+
+    lines = [
+        f"cal_error_db = {cal_error:.4f}",
+        f"cal_error_at_ghz = {cal_at / 1e9:g}",
+        f"cal_error_noiseless_db = {quiet_error:.4f}",
+        f"cal_error_noiseless_at_ghz = {quiet_at / 1e9:g}",
+        f"match_db = {match:.4f}",
+        f"gain = {channel.gain:.4f}",
+        f"fit_misfit_pct = {100 * blocks['misfit']:.3f}",
+        f"step_mv = {1e3 * channel.step:.4f}",
+        f"offset_pretrim_mv = {1e3 * (channel.output_at_reset - channel.vref):.3f}",
+        f"trim_code = {code}",
+        f"offset_mv = {1e3 * residual:.4f}",
+        f"sigma_reading_mv = {1e3 * sigma_reading:.5f}",
+        f"sigma_calibration_mv = {1e3 * sigma_cal:.5f}",
+    ]
+    if np.isfinite(cal_error_32):
+        lines.append(f"cal_error_32_db = {cal_error_32:.4f}")
+    for f in model.FREQUENCIES:
+        ghz = f"{f / 1e9:g}ghz"
+        lines.append(f"rise_m26dbm_{ghz}_mv = {1e3 * rise_26[f]:.4f}")
+
+    # one reading's noise over the -26 dBm rise, on transistors at 4 GHz and by the model at 6 GHz
+    sigma_1khz = channel.sigma(model.READING, fmin=1e3)
+    lines.append(f"rise_m26dbm_transistors_mv = {1e3 * measured[0]:.4f}")
+    lines.append(f"three_sigma_1hz_pct = {300 * sigma_reading / measured[0]:.3f}")
+    lines.append(f"three_sigma_1khz_pct = {300 * sigma_1khz / measured[0]:.3f}")
+    lines.append(f"three_sigma_1hz_6ghz_pct = {300 * sigma_reading / rise_26[6e9]:.3f}")
+    for p, rise in zip(MATCH_DBM, measured):
+        lines.append(f"check {p:g} dBm: transistors {1e3 * rise:.3f} mV, model "
+                     f"{1e3 * float(channel.rise(4e9, p)):.3f} mV")
+    for f in model.FREQUENCIES:
+        row = " ".join(f"{e:.3f}" for e in errors[f])
+        lines.append(f"calibrated error at {f / 1e9:g} GHz, -26 to -10 dBm: {row}")
+
+    curves = {
+        "power_dbm": list(np.arange(-32.0, -9.5, 1.0)),
+        "rise_v": {f"{f / 1e9:g}": [float(channel.rise(f, p)) for p in np.arange(-32.0, -9.5, 1.0)]
+                   for f in model.FREQUENCIES},
+        "error_db": {f"{f / 1e9:g}": finite(errors_32[f]) for f in model.FREQUENCIES},
+        "error_noiseless_db": {f"{f / 1e9:g}": finite(model.channel_errors(channel, model.SPAN_32_DBM,
+                                                                             False)[f])
+                               for f in model.FREQUENCIES},
+        "vref_v": channel.vref, "offset_v": residual,
+    }
+    return lines, curves
+
+
+def main():
+    try:
+        header, netlist, folder = blockruns.environment()
+        channel, blocks = build(folder, header, netlist)
+        measured = transistor_check(folder, header, netlist)
+        lines, curves = report(channel, blocks, measured)
+    except (RunError, model.ModelError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    (folder / "model.json").write_text(json.dumps(curves, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
