@@ -113,6 +113,8 @@ def report(channel, blocks, measured):
         f"cal_error_noiseless_db = {quiet_error:.4f}",
         f"cal_error_noiseless_at_ghz = {quiet_at / 1e9:g}",
         f"match_db = {match:.4f}",
+        f"reading_average_us = {1e6 * model.READING:g}",
+        f"calibration_average_us = {1e6 * model.CALIBRATION:g}",
         f"gain = {channel.gain:.4f}",
         f"fit_misfit_pct = {100 * blocks['misfit']:.3f}",
         f"step_mv = {1e3 * channel.step:.4f}",
@@ -124,6 +126,8 @@ def report(channel, blocks, measured):
     ]
     if np.isfinite(cal_error_32):
         lines.append(f"cal_error_32_db = {cal_error_32:.4f}")
+    else:
+        lines.append("cal_error_32: unbounded, the low end of the calibrated estimate reaches zero power")
     for f in model.FREQUENCIES:
         ghz = f"{f / 1e9:g}ghz"
         lines.append(f"rise_m26dbm_{ghz}_mv = {1e3 * rise_26[f]:.4f}")

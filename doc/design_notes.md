@@ -609,3 +609,107 @@ of a concatenation even when every bit is known, so the model's comparator held 
 The search's `if (cmp)` reads an unknown decision as low, so every bit was kept and every search
 ended at 63 without any unknown output. The model now tests each signal alone, and the search-step
 check requires a known decision at every strobe, because RTL simulation would otherwise hide one.
+
+## Model: the channel from its own block runs
+
+`lundet/model.py` holds the equations and `lundet/modelbench.py` runs the decks in `benches/model`
+at the corner that signoff gives it, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, so the RF
+core is the extracted one. For incident power P at frequency f:
+
+- a = T(f) sqrt(2 Z0 P), where T = |V(D)| over the incident wave comes from an `.ac` of the whole
+  channel at rest (`op.sp`). T is the tap times the CS gain with the detector's load on D.
+- delta(a) = c1 a^2 + c2 a^4 + c3 a^6, fitted in relative error to eight levels of `detector.sp`:
+  the drawn core fed at RFIN at 4 GHz from a 50 ohm source, 30 ns a level, with SD and SR loaded
+  through 1 H chokes that carry the channel's operating currents and the far ends of fbnet held at
+  the channel's operating point. The chokes make the shift that of the open-circuit source. The
+  levels run from -26 dBm to 1 dB past the largest amplitude that any of 1, 4 and 6 GHz needs at
+  -10 dBm. Below -26 dBm the a^2 term carries the law.
+- VOUT = VREF + G delta(a) + residual. G is the slope of VOUT against the pair's open-circuit
+  voltage in `amp.sp`, where fbnet, the op-amp, the DAC and the bias see the pair as a Thevenin
+  source with the source resistance that `detector.sp` measures at 100 kHz. SR's small shift
+  (VB moves with the RF) enters through its own slope.
+- The residual follows the search, which sees half a step less until CAL_DONE. The step is
+  (VOUT at code 63 - VOUT at code 0) / 63 from two operating points.
+- Noise is ngspice's `.noise` at VOUT of the whole channel at rest, weighted by the boxcar of the
+  averaging window, with flicker from 1 Hz. A reading is a 10 us average and each calibration
+  reading a 1 ms average. The 1 kHz figure is printed beside it.
+
+Two consistency checks run at every corner: the detector deck's SD and SR must sit within 0.1 mV
+of the channel's, and the amplifier deck's VOUT within 1 mV (0.399733 against 0.399736 V at tt).
+The chokes matter. With fbnet's far ends simply held, SD would see 7.5 kohm for the signal where
+the channel gives it 82.5 kohm, because INP follows SD through the divider.
+
+The two-point calibration fits a straight line through the readings at -24 and -12 dBm, in linear
+power, for each frequency. The reading and both calibration readings add their noise through the
+formula, with weights 1, (1 - u) and u, where u is the reading's place between the two calibration
+readings. Each level's error is the worse end of +-3 sigma.
+
+`channel.sp` is the check on transistors: the whole channel with the code held, 20 ns off, then
+-26, -18 and -10 dBm for 200 ns each, read over the last 10 ns. At tt the -26 dBm level was within
+0.6% of its end value 180 ns after it started, and slower corners settle more slowly, so the
+transistors read slightly low.
+
+Figures of `signoff sim signoff/lundet.toml model` at four corners, on the sources of commit
+60ad518 (extracted core, the other blocks as schematics):
+
+| figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| cal_error (dB) | 0.487 (6 GHz) | 0.616 (1 GHz) | 0.647 (6 GHz) | 0.694 (6 GHz) |
+| the same without noise (dB) | 0.182 | 0.398 | 0.206 | 0.119 |
+| match_db | 0.089 | 0.212 | 0.137 | 0.040 |
+| 3 sigma over the -26 dBm rise, 4 GHz, transistors (%) | 5.09 | 4.37 | 6.58 | 7.97 |
+| the same at 6 GHz, model (%) | 7.32 | 6.16 | 9.85 | 11.35 |
+| sigma, 10 us and 1 ms (mV) | 0.121, 0.085 | 0.124, 0.088 | 0.132, 0.092 | 0.116, 0.081 |
+| T at 1, 4, 6 GHz | 2.04, 1.75, 1.45 | 2.15, 1.84, 1.52 | 2.08, 1.73, 1.40 | 1.70, 1.47, 1.23 |
+| G | 8.17 | 8.54 | 7.81 | 7.51 |
+| step (mV) | 2.83 | 2.47 | 2.47 | 3.19 |
+
+The noise row (`noise_3sigma`) now reads its figure on this bench. Its sigma is the same `.noise`
+estimate as before and its rise is the whole channel's at -26 dBm, so the `noise` bench left the
+sign-off and stays for `make noise`, which writes the contributors. Its 6 GHz figure is printed
+from the model's rise. One corner of the bench costs about 6.5 CPU-minutes: 2 s for `op.sp`, 70 s
+for `detector.sp`, 1 s for `amp.sp` and 315 s for the check.
+
+## Model: the calibrated error misses 0.5 dB at three corners
+
+The row is met at tt (0.487 dB) and missed at slow (0.616 dB), slow_hot (0.647 dB) and fast
+(0.694 dB). Two causes pull against each other.
+
+- At 6 GHz the CS gain has fallen (T is 1.23 at fast against 1.70 at 1 GHz), so the -26 dBm rise is
+  small against the noise. At fast 3 sigma of one reading is 11.35% of that rise, 0.52 dB before
+  the calibration readings' noise or any compression.
+- At 1 GHz the gain is highest, and at slow the pair's compression at -10 dBm leaves 0.398 dB after
+  calibration without any noise.
+
+Three attempts were recorded, each with the model's block runs at all four corners (the check on
+transistors left out, since none of them changes the model's agreement):
+
+- Attempt 1, calibration averaging: each calibration reading averaged 10 us, as the reading is:
+  0.560, 0.653, 0.751 and 0.815 dB. Averaged 1 ms (the choice kept): 0.487, 0.616, 0.647 and
+  0.694 dB. Flicker from 1 Hz leaves a 1 ms average with 70% of a 10 us one's sigma, so longer
+  averaging gains little, and even noiseless calibration readings leave fast at 0.56 dB.
+- Attempt 2, 10% more current in the CS stage (bias_core's XMcs at 46/2 um, 3.86 mW at tt within
+  the 4 mW row): 0.489, 0.633, 0.644 and 0.668 dB. At slow the larger drop on RL pushed XM1 toward
+  triode and T fell from 1.84 to 1.71 at 4 GHz.
+- Attempt 3, tails at 75% (bias_core's XMtail at 4.5/2 um): 0.480, 0.657, 0.613 and 0.650 dB. The
+  pair moved deeper into weak inversion, which helped the noise at 6 GHz and cost compression at
+  slow and 1 GHz.
+- A 15% larger inductor, to tilt the tap up with frequency, made every corner worse (0.509 to
+  0.729 dB), because T fell at 4 and 6 GHz on the extracted load.
+
+None came within 0.15 dB of the row, so the design keeps its sizes, and the row stands on the
+pending list with 0.694 dB on the committed design (0.657 dB the best attempt, at slow). Meeting it needs
+about 1.4 times the rise over the noise at 6 GHz and fast while the compression at 1 GHz and slow
+falls. That means a flatter T over frequency and corners (peaking in the CS stage, or a bias that
+holds gm times RL) together with a larger pair that the CS stage can still drive, which is a
+redesign of the drawn core.
+
+## Model: the planted fault
+
+`tests/faults/opamp_pair_narrow.patch` enters the op-amp's input pair as 19.2 um where 192 um was
+meant. The model's block runs give sigma of 0.234 mV at tt and 0.228 mV at fast against 0.121 and
+0.116 mV, so 3 sigma over the -26 dBm rise moves to about 10% at tt and 16% at fast, and the
+`noise_3sigma` row must fail (the calibrated error moves to 0.95 and 1.49 dB). The fault keeps the
+op-amp's DC gain, so `model_match` cannot see it, because the model takes its gain from the same
+cells. Only a slip that the block runs cannot see, such as an output that has not settled within
+the check, moves that row.
