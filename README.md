@@ -4,9 +4,11 @@ lundet is a 1 to 6 GHz RF power-detector channel for one detector port of a six-
 on a wearable tissue-sensing chip. It turns the RF power at its 50 ohm input into a DC voltage above
 a reference, which a two-point calibration turns into power. It is built on IHP SG13G2 with the
 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, and works from 1.08 to 1.32 V
-and -10 to 85 C. This release is milestone 0.2: the whole channel in transistors at every corner and
-over mismatch, with its RF core drawn, extracted and simulated again. The search logic now has its
-own testbench and reset test. The model and the logic's flow come next.
+and -10 to 85 C. This release is milestone 0.3: the whole channel in transistors at every corner and
+over mismatch, with its RF core drawn, extracted and simulated again, a model of the channel built
+from block runs at each corner that gives the calibrated error, and the search logic with its
+testbench, reset test and route through the kit's stock flow. The datasheet is
+`doc/datasheet.md`. The calibrated error misses 0.5 dB at three corners (below).
 
 ## Design
 
@@ -75,6 +77,30 @@ check of a +-10% spread of every passive no longer passes (`doc/design_notes.md`
 made by `make picture` from that GDS.
 
 ![Drawn RF core](doc/rfcore_layout.png)
+
+## Model
+
+`lundet/model.py` gives the output for incident power P at frequency f as
+VOUT = VREF + G delta(a) + residual, with a = T(f) sqrt(2 Z0 P), where T is the tap times the CS
+gain, delta(a) = c1 a^2 + c2 a^4 + c3 a^6 is the pair's mean shift with its compression, and the
+residual is what the trim leaves. A reading is a 10 us average, and its noise is sigma of that
+average from `.noise` with flicker from 1 Hz. The `model` bench (`lundet/modelbench.py`, decks in
+`benches/model`) takes every parameter from block runs at the corner it is given, with the drawn
+core where the configuration has its layout:
+
+| parameter | block run |
+|---|---|
+| T(f) at 1 to 6 GHz | `.ac` of the whole channel at rest, V(D) over the incident wave |
+| delta(a) | the drawn core fed at RFIN, eight levels at 4 GHz, open-circuit shift of SD and SR |
+| G | the difference amplifier, fbnet, op-amp, DAC and bias, driven by the pair's Thevenin source |
+| step, untrimmed offset | operating points of the channel at codes 0, 32 and 63 |
+| sigma | `.noise` of the whole channel at rest, 10 us and 1 ms boxcar windows |
+
+It calibrates each frequency with a straight line through the readings at -24 and -12 dBm (each
+averaged 1 ms), reads -26 to -10 dBm in 1 dB steps, and passes the noise of the reading and of both
+calibration readings through the two-point formula at 3 sigma. The same bench runs the whole channel
+on transistors at -26, -18 and -10 dBm and 4 GHz (200 ns a level) and reports the largest
+difference from the model (`model_match`). The error without noise is printed beside the row.
 
 ## Pins
 
@@ -176,6 +202,9 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
 - `make logic` runs the search logic's testbench and reset test in Icarus (`tb/run.sh`, the `logic`
   bench) and prints `failures` and `unknown_outputs`.
+- `make flow` takes the search logic through the stock OpenROAD flow for ihp-sg13g2 and prints the
+  routing violations and the setup and hold slack at the flow's slow and fast corners.
+- `make datasheet` writes `doc/datasheet.md` and its curves from a finished `make signoff`.
 - `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot, and writes each
   block's and the ten largest devices' shares of its variance to `build/noise/`.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
@@ -197,8 +226,8 @@ with numpy, scikit-rf, pytest and matplotlib.
 | `flow/` | the offset search through OpenROAD-flow-scripts for ihp-sg13g2: `run.sh` (the flow and its figures, `make flow`), `config.mk`, `sar_trim.sdc`, `tracks.tcl`, `fastroute.tcl`, `slack.tcl` (slack at one corner) |
 | `tb/` | `sar_trim_tb.sv` (self-checking testbench of the search), `channel_model.sv` (behavioural DAC, output and comparator), `sar_trim_reset_tb.sv` (reset test), `run.sh` (compiles and runs both) |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
-| `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
-| `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
+| `benches/` | ngspice decks for the sign-off benches, the model's block runs in `benches/model/`, and `sar_logic.inc`, the logic's co-simulation wrapper |
+| `lundet/` | `model.py` (the channel model and its calibration), `modelbench.py` and `blockruns.py` (the model bench), `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
 | `crossings/` | `lundet.toml`, the sign-off configuration with the two corners of passives against transistors, for `make crossings` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
