@@ -1,0 +1,3 @@
+amplifier around the drawn core
+.include cells/rfcore.spice
+.end

@@ -1,0 +1,2 @@
+comparator on its own
+.end
