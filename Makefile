@@ -2,7 +2,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := signoff/lundet.toml signoff/lundet_core.toml
 
-.PHONY: all setup pytest signoff test demo noise crossings layout picture flow logic clean
+.PHONY: all setup pytest signoff test demo noise crossings layout picture flow logic datasheet clean
 
 all: build/sar_trim.vvp
 
@@ -66,6 +66,10 @@ noise: setup
 # EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS OF THE RANGES, OUTSIDE CI
 crossings: setup all layout
 	$(PYTHON) -m lundet.crossings
+
+# DATASHEET FROM FINISHED SIGN-OFF RUNS, OUTSIDE CI
+datasheet: setup
+	$(PYTHON) -m lundet.datasheet --run build/signoff/lundet --core build/signoff/lundet_core
 
 # SEARCH LOGIC THROUGH THE STOCK OPENROAD FLOW
 flow:
