@@ -180,6 +180,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   block's and the ten largest devices' shares of its variance to `build/noise/`.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
   ranges (`crossings/lundet.toml`, outside CI) and writes `doc/crossings.md`.
+- `make datasheet` writes `doc/datasheet.md` and its curves from finished runs of `signoff run` in
+  `build/signoff/lundet` and `build/signoff/lundet_core`. It is not part of `make test`.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at
@@ -198,7 +200,7 @@ with numpy, scikit-rf, pytest and matplotlib.
 | `tb/` | `sar_trim_tb.sv` (self-checking testbench of the search), `channel_model.sv` (behavioural DAC, output and comparator), `sar_trim_reset_tb.sv` (reset test), `run.sh` (compiles and runs both) |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, and `sar_logic.inc`, the logic's co-simulation wrapper |
-| `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py` |
+| `lundet/` | `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py`, `datasheet.py` (the datasheet) |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
 | `crossings/` | `lundet.toml`, the sign-off configuration with the two corners of passives against transistors, for `make crossings` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
