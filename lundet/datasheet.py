@@ -565,15 +565,18 @@ def plot_error(models, limit, path, stamp):
     save(plt, figure, path, stamp)
 
 
-def plot_s11(folder, corners, limit, path, stamp):
+def read_s11(folder, corner):
+    run = Path(folder) / "spec" / "s11" / corner
+    try:
+        return s11.reflection(s11.read_network(run / "sparams.txt", run / "ports.txt"), "rfin")
+    except s11.SparamError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def plot_s11(reflections, limit, path, stamp):
     plt, figure, axes = axes_grid(1)
     axis = axes[0]
-    for corner in corners:
-        run = folder / "spec" / "s11" / corner
-        try:
-            one_port = s11.reflection(s11.read_network(run / "sparams.txt", run / "ports.txt"), "rfin")
-        except s11.SparamError as error:
-            raise DatasheetError(str(error)) from None
+    for corner, one_port in reflections.items():
         axis.plot(one_port.f / 1e9, one_port.s_db[:, 0, 0], label=corner)
     if limit is not None:
         axis.plot([1, 6], [limit, limit], color="0.3", linestyle=":", linewidth=1)
@@ -735,6 +738,7 @@ def write(main, core, commit, out, stamp_run):
     corners = [corner["name"] for corner in main.config.corners]
     doc = out.parent
     models = {corner: read_model(main.folder / "spec" / "model" / corner / "model.json") for corner in corners}
+    reflections = {corner: read_s11(main.folder, corner) for corner in corners}
     if not (doc / LAYOUT_PICTURE).is_file():
         raise DatasheetError(f"{doc / LAYOUT_PICTURE}: not found (`make picture` makes it)")
 
@@ -742,7 +746,7 @@ def write(main, core, commit, out, stamp_run):
     stamp = f"make datasheet, {stamp_run} of commit {commit}"
     plot_vout(models, doc / "datasheet_vout.png", stamp)
     plot_error(models, row_limit(main.config, "cal_error"), doc / "datasheet_error.png", stamp)
-    plot_s11(main.folder, corners, row_limit(main.config, "s11"), doc / "datasheet_s11.png", stamp)
+    plot_s11(reflections, row_limit(main.config, "s11"), doc / "datasheet_s11.png", stamp)
 
     runs = [main, core]
     text = (
