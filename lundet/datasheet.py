@@ -164,7 +164,7 @@ def instantiates(text, cell):
 
 
 def bench_source(config, bench_name, root=Path(".")):
-    """What a bench's figures come from: its deck's includes, or the table above for command benches."""
+    """What a bench's figures come from: its deck's includes, or COMMAND_SOURCES for a command bench."""
     bench = config.benches.get(bench_name)
     if bench is None:
         raise DatasheetError(f"{config.path}: no [[bench]] named {bench_name}")
@@ -422,11 +422,17 @@ def agree(judged, report):
             raise DatasheetError(f"report.json of {report.name}: no note on stretch row {row.name}")
         if row.min is None and row.max is None:
             return
-        ours = "not measured" if judged.figure is None else (
-            "met" if all(meets(row, v) for v in judged.values) else "missed")
-        if status in ("met", "missed", "not measured") and status != ours:
+        # a stretch row missing at some corners may be reported either way
+        partial = any(cell == "not measured" for cell in judged.cells.values())
+        if judged.figure is None:
+            ours = {"not measured"}
+        elif all(meets(row, value) for value in judged.values):
+            ours = {"met", "not measured"} if partial else {"met"}
+        else:
+            ours = {"missed", "not measured"} if partial else {"missed"}
+        if status not in ours:
             raise DatasheetError(f"report.json of {report.name}: stretch row {row.name} {status}, "
-                                 f"values.csv gives {ours}")
+                                 f"values.csv gives {' or '.join(sorted(ours))}")
         return
     item = report.items.get(row.name)
     if item is None:

@@ -171,6 +171,15 @@ def test_report_that_disagrees_with_values_fails(tmp_path):
         datasheet.read_run(demo_config(), folder, {}, root=CASES)
 
 
+def test_report_that_disagrees_on_a_stretch_row_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["notes"] = ["stretch row error_wide, met on the schematic: 1.1 dB (at most 0.5)"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="stretch row error_wide met, values.csv gives missed"):
+        datasheet.read_run(demo_config(), folder, {}, root=CASES)
+
+
 def test_command_reports_a_missing_run(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     code = datasheet.main(["--run", str(tmp_path / "none"), "--commit", "abc1234",
