@@ -204,7 +204,6 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   bench) and prints `failures` and `unknown_outputs`.
 - `make flow` takes the search logic through the stock OpenROAD flow for ihp-sg13g2 and prints the
   routing violations and the setup and hold slack at the flow's slow and fast corners.
-- `make datasheet` writes `doc/datasheet.md` and its curves from a finished `make signoff`.
 - `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot, and writes each
   block's and the ten largest devices' shares of its variance to `build/noise/`.
 - `make crossings` runs each block's shortest bench once at the crossings of the specification's
