@@ -11,8 +11,8 @@ lundet channel: power-up search by the logic, then off, -30, -20 and -10 dBm at 
 .param f_rf = 4e9
 .param t_reset = 200n
 .param t_rf = 9.3u
-.param t_level = 250n
-.param t_burst = 200n
+.param t_level = 160n
+.param t_burst = 130n
 .param t_ramp = 20n
 .param t_stop = {t_rf + 2*t_level + t_burst}
 .param e30 = {2*sqrt(2*50*1e-3*10**(-30/10))}

@@ -1,4 +1,4 @@
-lundet power: supply power, output headroom and compression with -10 dBm at 4 GHz
+lundet power: supply power and output headroom with -10 dBm at 4 GHz
 .include cells/rfcore.spice
 .include cells/bias_ref.spice
 .include cells/channel.spice
@@ -10,7 +10,6 @@ lundet power: supply power, output headroom and compression with -10 dBm at 4 GH
 .param t_ramp = 20n
 .param t_stop = 300n
 .csparam t_end = {t_stop}
-.csparam t_rf = {t_on}
 .csparam t_avg = {t_stop - 25n}
 .csparam t_idd = {t_stop - 50n}
 .csparam supply = {vdd}
@@ -42,13 +41,10 @@ save v(vout) i(vdd)
 tran 6p $&t_end
 meas tran idd avg i(vdd) from=$&t_idd to=$&t_end
 meas tran vout_4g avg v(vout) from=$&t_avg to=$&t_end
-meas tran vout_off avg v(vout) from=0 to=$&t_rf
 let power = -1000*idd*supply
 echo "power_mw = $&power"
 echo "vout_m10dbm_4ghz_v = $&vout_4g"
 set vout_4ghz = "$&vout_4g"
-let rise_10 = vout_4g - vout_off
-set rise_10 = "$&rise_10"
 
 * the tap and gain are highest at the low end of the band
 alterparam f_rf = 1e9
@@ -62,16 +58,5 @@ if $vout_4ghz > vout_1g
 end
 let headroom = 1000*(supply - 0.15 - top)
 echo "headroom_mv = $&headroom"
-
-* compression at -10 dBm against ten times the -20 dBm rise, both at 4 GHz
-alterparam f_rf = 4e9
-alterparam p_dbm = -20
-reset
-tran 6p $&t_end
-meas tran vout_off_20 avg v(vout) from=0 to=$&t_rf
-meas tran vout_on_20 avg v(vout) from=$&t_avg to=$&t_end
-let rise_20 = vout_on_20 - vout_off_20
-let compression = 100*(1 - $rise_10/(10*rise_20))
-echo "compression_pct = $&compression"
 .endc
 .end

@@ -3,7 +3,7 @@
 For incident power P at frequency f,
 
     a(f, P)   = T(f) * sqrt(2 * Z0 * P)          T = tap * A_cs, V(D) over the incident wave
-    delta(a)  = c1 a^2 + c2 a^4 + c3 a^6         the pair's mean shift, with its compression
+    delta(a)  = c1 a^2 + c2 a^4 + c3 a^6 + ...   the pair's mean shift, with its compression
     VOUT      = VREF + G * delta(a) + residual   residual left by the trim
 
 and a reading is VOUT averaged over 10 us, whose noise is sigma(10 us) of the output spectrum.
@@ -46,20 +46,28 @@ def incident_amplitude(p_dbm):
 
 @dataclass
 class ShiftLaw:
-    """delta(a) = sum of c_k a^(2k), fitted to the detector runs up to `a_max`."""
+    """delta(a) = sum of c_k a^(2k), fitted to the detector runs from `a_min` to `a_max`.
+
+    Below the runs the law is taken on only where the caller allows it (the stretch span), because
+    the square-law term then carries it alone.
+    """
     coefficients: tuple
     a_max: float
+    a_min: float = 0.0
 
-    def __call__(self, amplitude):
+    def __call__(self, amplitude, below=False):
         amplitude = np.asarray(amplitude, dtype=float)
         if np.any(amplitude > 1.02 * self.a_max):
             raise ModelError(f"amplitude {np.max(amplitude) * 1e3:.1f} mV is beyond the detector runs "
                              f"({self.a_max * 1e3:.1f} mV)")
+        if not below and np.any(amplitude < 0.98 * self.a_min):
+            raise ModelError(f"amplitude {np.min(amplitude) * 1e3:.2f} mV is below the detector runs "
+                             f"({self.a_min * 1e3:.2f} mV)")
         square = amplitude ** 2
         return sum(c * square ** (k + 1) for k, c in enumerate(self.coefficients))
 
 
-def fit_shift(amplitudes, shifts, order=3):
+def fit_shift(amplitudes, shifts, order=4):
     """Least squares in relative error of delta against a^2, a^4, ... through the origin."""
     amplitudes = np.asarray(amplitudes, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
@@ -69,7 +77,8 @@ def fit_shift(amplitudes, shifts, order=3):
         raise ModelError("every detector level must have a positive amplitude and a positive shift")
     basis = np.column_stack([amplitudes ** (2 * (k + 1)) for k in range(order)])
     coefficients, *_ = np.linalg.lstsq(basis / shifts[:, None], np.ones_like(shifts), rcond=None)
-    law = ShiftLaw(tuple(float(c) for c in coefficients), float(np.max(amplitudes)))
+    law = ShiftLaw(tuple(float(c) for c in coefficients), float(np.max(amplitudes)),
+                   float(np.min(amplitudes)))
     return law, float(np.max(np.abs(law(amplitudes) / shifts - 1.0)))
 
 
@@ -92,9 +101,9 @@ class Channel:
             raise ModelError(f"{f / 1e9:g} GHz is outside the .ac run")
         return np.interp(f, self.frequency, self.transfer) * incident_amplitude(p_dbm)
 
-    def rise(self, f, p_dbm):
+    def rise(self, f, p_dbm, below=False):
         """Output above its zero-input level."""
-        return self.gain * self.shift(self.amplitude(f, p_dbm))
+        return self.gain * self.shift(self.amplitude(f, p_dbm), below)
 
     def trim(self):
         """Code and residual after the search, which sees half a step less until it is done."""
@@ -131,9 +140,10 @@ def calibrated_error(response, p_dbm, cal_dbm=CAL_DBM, sigma_reading=0.0, sigma_
     spread = np.sqrt(sigma_reading ** 2 + ((1 - share) ** 2 + share ** 2) * sigma_cal ** 2)
     spread = sigmas * spread / abs(slope)
     low, high = estimate - spread, estimate + spread
-    if np.any(low <= 0):
-        return np.full_like(power, np.inf)
-    return np.maximum(np.abs(10 * np.log10(high / power)), np.abs(10 * np.log10(low / power)))
+    bounded = low > 0
+    low = np.where(bounded, low, power)
+    error = np.maximum(np.abs(10 * np.log10(high / power)), np.abs(10 * np.log10(low / power)))
+    return np.where(bounded, error, np.inf)
 
 
 def worst(errors):
@@ -148,11 +158,11 @@ def levels(span):
     return np.arange(span[0], span[1] + 0.5, 1.0)
 
 
-def channel_errors(channel, span=SPAN_DBM, noise=True):
+def channel_errors(channel, span=SPAN_DBM, noise=True, below=False):
     """{frequency: calibrated error per 1 dB level} for the channel."""
     sigma_reading = channel.sigma(READING) if noise else 0.0
     sigma_cal = channel.sigma(CALIBRATION) if noise else 0.0
-    return {f: calibrated_error(lambda p, f=f: channel.rise(f, p), levels(span), CAL_DBM,
+    return {f: calibrated_error(lambda p, f=f: channel.rise(f, p, below), levels(span), CAL_DBM,
                                 sigma_reading, sigma_cal)
             for f in FREQUENCIES}
 

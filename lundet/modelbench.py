@@ -10,7 +10,8 @@ from lundet.blockruns import DECKS, RunError, figure, rows, run_deck, write_deck
 
 DETECTOR_LEVELS = 8
 MATCH_DBM = (-26.0, -18.0, -10.0)   # the first is the noise rows' level
-MATCH_LEVEL = "200n"       # each RF-on segment of the channel run
+MATCH_LEVEL = "250n"       # each RF-on segment of the channel run
+DRIFT_LIMIT = 0.01         # largest change between a level's last two windows, of its shift
 
 
 def operating_point(folder, header, netlist):
@@ -32,10 +33,10 @@ def detector(folder, header, netlist, point, levels_dbm):
         if abs(found[f"op_{node}"] - point[node]) > 1e-4:
             raise RunError(f"detector.sp: {node.upper()} sits at {found[f'op_{node}']:.5f} V, "
                            f"the channel's at {point[node]:.5f} V")
-    table = rows(text, "level", 3, "detector.sp")
+    table = rows(text, "level", 5, "detector.sp")
     if list(table[:, 0]) != list(range(DETECTOR_LEVELS + 1)):
         raise RunError("detector.sp: levels missing or out of order")
-    return found, table[:, 1], table[:, 2]
+    return found, table[:, 1], table[:, 2], table[:, 3], table[:, 4]
 
 
 def amplifier(folder, header, netlist, found):
@@ -51,10 +52,30 @@ def transistor_check(folder, header, netlist):
     params = {f"p{k + 1}": f"{p:.3f}" for k, p in enumerate(MATCH_DBM)}
     params["t_level"] = MATCH_LEVEL
     text = run_deck(write_deck(DECKS / "channel.sp", folder, header, netlist, params))
-    table = rows(text, "level", 2, "channel.sp")
+    table = rows(text, "level", 3, "channel.sp")
     if list(table[:, 0]) != list(range(len(MATCH_DBM) + 1)):
         raise RunError("channel.sp: levels missing or out of order")
-    return table[1:, 1] - table[0, 1]
+    rise = table[1:, 1] - table[0, 1]
+    drift = settled(rise, table[1:, 1] - table[1:, 2], "channel.sp")
+    return rise, drift
+
+
+def settled(shift, change, source):
+    """Largest change between a level's last two windows, as a share of its shift."""
+    drift = float(np.max(np.abs(np.asarray(change) / np.asarray(shift))))
+    if not drift <= DRIFT_LIMIT:
+        raise RunError(f"{source}: a level moved {100 * drift:.2f}% between its last two windows, "
+                       f"more than {100 * DRIFT_LIMIT:g}%, so it has not settled")
+    return drift
+
+
+def open_circuit_shift(sd, sr, gain_sd, gain_sr):
+    """The shift that VOUT sees, in SD's terms, from the levels' SD and SR after the first (RF off).
+
+    SR moves a little with VB and enters through its own gain, of the other sign.
+    """
+    sd, sr = np.asarray(sd, dtype=float), np.asarray(sr, dtype=float)
+    return (sd[1:] - sd[0]) + gain_sr / gain_sd * (sr[1:] - sr[0])
 
 
 def build(folder, header, netlist):
@@ -63,16 +84,21 @@ def build(folder, header, netlist):
     frequency, tap, transfer = ac[:, 0], ac[:, 1], ac[:, 2]
     at_4ghz = np.interp(4e9, frequency, transfer)
 
-    # 4 GHz levels from -26 dBm up to 1 dB past the largest amplitude any frequency needs at -10 dBm
-    top = model.SPAN_DBM[1] + 20 * np.log10(np.max(transfer) / at_4ghz) + 1.0
-    levels_dbm = np.linspace(model.SPAN_DBM[0], top, DETECTOR_LEVELS)
-    found, sd, sr = detector(folder, header, netlist, point, levels_dbm)
+    # 4 GHz levels 1 dB past the smallest and the largest amplitude that 1, 4 and 6 GHz need
+    # over the calibrated span
+    used = np.interp(model.FREQUENCIES, frequency, transfer)
+    bottom = model.SPAN_DBM[0] + 20 * np.log10(np.min(used) / at_4ghz) - 1.0
+    top = model.SPAN_DBM[1] + 20 * np.log10(np.max(used) / at_4ghz) + 1.0
+    levels_dbm = np.linspace(bottom, top, DETECTOR_LEVELS)
+    found, sd, sr, sd_early, sr_early = detector(folder, header, netlist, point, levels_dbm)
     amp = amplifier(folder, header, netlist, found)
     if abs(amp["op_vout"] - point["vout"]) > 1e-3:
         raise RunError(f"amp.sp: VOUT {amp['op_vout']:.4f} V against the channel's {point['vout']:.4f} V")
 
-    # SR moves a little with VB, and enters through its own gain
-    shifts = (sd[1:] - sd[0]) + amp["gain_sr"] / amp["gain_sd"] * (sr[1:] - sr[0])
+    shifts = open_circuit_shift(sd, sr, amp["gain_sd"], amp["gain_sr"])
+    early = open_circuit_shift(np.concatenate([sd[:1], sd_early[1:]]),
+                               np.concatenate([sr[:1], sr_early[1:]]), amp["gain_sd"], amp["gain_sr"])
+    drift = settled(shifts, shifts - early, "detector.sp")
     amplitudes = at_4ghz * model.incident_amplitude(levels_dbm)
     law, misfit = model.fit_shift(amplitudes, shifts)
 
@@ -82,7 +108,7 @@ def build(folder, header, netlist):
         step=(point["vout_code63"] - point["vout_code0"]) / (model.CODES - 1),
         noise_frequency=noise_frequency, noise_density=noise_density)
     blocks = {"point": point, "tap": tap, "found": found, "amp": amp, "levels_dbm": levels_dbm,
-              "amplitudes": amplitudes, "shifts": shifts, "misfit": misfit}
+              "amplitudes": amplitudes, "shifts": shifts, "misfit": misfit, "drift": drift}
     return channel, blocks
 
 
@@ -95,7 +121,7 @@ def report(channel, blocks, measured):
     """The model's figures, as 'name = number' lines, and a record for the datasheet."""
     errors = model.channel_errors(channel)
     quiet = model.channel_errors(channel, noise=False)
-    errors_32 = model.channel_errors(channel, span=model.SPAN_32_DBM)
+    errors_32 = model.channel_errors(channel, span=model.SPAN_32_DBM, below=True)
     cal_error, cal_at = model.worst(errors)
     quiet_error, quiet_at = model.worst(quiet)
     cal_error_32, _ = model.worst(errors_32)
@@ -117,6 +143,9 @@ def report(channel, blocks, measured):
         f"calibration_average_us = {1e6 * model.CALIBRATION:g}",
         f"gain = {channel.gain:.4f}",
         f"fit_misfit_pct = {100 * blocks['misfit']:.3f}",
+        f"detector_drift_pct = {100 * blocks['drift']:.3f}",
+        f"check_drift_pct = {100 * blocks['check_drift']:.3f}",
+        f"compression_pct = {100 * (1 - channel.rise(4e9, -10.0) / (10 * channel.rise(4e9, -20.0))):.3f}",
         f"step_mv = {1e3 * channel.step:.4f}",
         f"offset_pretrim_mv = {1e3 * (channel.output_at_reset - channel.vref):.3f}",
         f"trim_code = {code}",
@@ -147,11 +176,12 @@ def report(channel, blocks, measured):
 
     curves = {
         "power_dbm": list(np.arange(-32.0, -9.5, 1.0)),
-        "rise_v": {f"{f / 1e9:g}": [float(channel.rise(f, p)) for p in np.arange(-32.0, -9.5, 1.0)]
+        "rise_v": {f"{f / 1e9:g}": [float(channel.rise(f, p, below=True))
+                                    for p in np.arange(-32.0, -9.5, 1.0)]
                    for f in model.FREQUENCIES},
         "error_db": {f"{f / 1e9:g}": finite(errors_32[f]) for f in model.FREQUENCIES},
         "error_noiseless_db": {f"{f / 1e9:g}": finite(model.channel_errors(channel, model.SPAN_32_DBM,
-                                                                             False)[f])
+                                                                             False, True)[f])
                                for f in model.FREQUENCIES},
         "vref_v": channel.vref, "offset_v": residual,
     }
@@ -162,7 +192,7 @@ def main():
     try:
         header, netlist, folder = blockruns.environment()
         channel, blocks = build(folder, header, netlist)
-        measured = transistor_check(folder, header, netlist)
+        measured, blocks["check_drift"] = transistor_check(folder, header, netlist)
         lines, curves = report(channel, blocks, measured)
     except (RunError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)

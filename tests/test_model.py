@@ -1,9 +1,10 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from lundet import blockruns, model
+from lundet import blockruns, model, modelbench
 from lundet.blockruns import RunError
 
 
@@ -41,12 +42,19 @@ def test_shift_law_refuses_amplitudes_past_its_runs():
 
 def test_fit_recovers_a_known_compression():
     a = np.linspace(0.01, 0.2, 8)
-    law, misfit = model.fit_shift(a, 2.0 * a ** 2 - 5.0 * a ** 4 + 30.0 * a ** 6)
+    law, misfit = model.fit_shift(a, 2.0 * a ** 2 - 5.0 * a ** 4 + 30.0 * a ** 6, order=3)
     assert law.coefficients == pytest.approx((2.0, -5.0, 30.0), rel=1e-6)
     assert misfit < 1e-9
 
 
-@pytest.mark.parametrize("shifts", [np.array([1e-3, 2e-3, -1e-3, 4e-3]), np.array([1e-3, 2e-3])])
+def test_shift_law_refuses_amplitudes_below_its_runs_unless_allowed():
+    law = model.ShiftLaw((1.0,), a_max=0.2, a_min=0.02)
+    with pytest.raises(model.ModelError):
+        law(0.01)
+    assert law(0.01, below=True) == pytest.approx(1e-4)
+
+
+@pytest.mark.parametrize("shifts", [np.array([1e-3, 2e-3, -1e-3, 4e-3, 5e-3]), np.array([1e-3, 2e-3])])
 def test_fit_refuses_bad_levels(shifts):
     with pytest.raises(model.ModelError):
         model.fit_shift(np.linspace(0.01, 0.04, shifts.size), shifts)
@@ -106,9 +114,44 @@ def test_calibration_noise_halfway_between_the_points():
     assert errors[0] == pytest.approx(-10 * math.log10(1 - spread), rel=1e-9)
 
 
-def test_noise_past_the_signal_is_unbounded():
-    errors = model.calibrated_error(lambda p: model.milliwatts(p), [-26.0], sigma_reading=1.0)
+def test_noise_past_the_signal_is_unbounded_at_that_level_only():
+    # 3 sigma equals the -26 dBm power and is a tenth of the -16 dBm power
+    errors = model.calibrated_error(lambda p: model.milliwatts(p), [-26.0, -16.0],
+                                    sigma_reading=model.milliwatts(-26.0) / 3)
     assert np.isinf(errors[0])
+    assert errors[1] == pytest.approx(-10 * math.log10(0.9), rel=1e-9)
+
+
+# THE BENCH'S OWN ARITHMETIC
+
+@pytest.mark.parametrize("gain_sr", [-8.0, -4.0])
+def test_open_circuit_shift_takes_sr_through_its_own_gain(gain_sr):
+    # SD rises 3 mV and SR 1 mV, so with SR's gain of the other sign VOUT sees less than 3 mV
+    sd = [0.280, 0.283]
+    sr = [0.280, 0.281]
+    shift = modelbench.open_circuit_shift(sd, sr, 8.0, gain_sr)
+    assert shift[0] == pytest.approx(3e-3 + gain_sr / 8.0 * 1e-3, rel=1e-9)
+    assert modelbench.open_circuit_shift(sr, sd, 8.0, gain_sr)[0] == pytest.approx(
+        1e-3 + gain_sr / 8.0 * 3e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("change, passes", [([0.002, -0.005], True), ([0.002, -0.02], False),
+                                            ([-0.02, 0.002], False)])
+def test_a_level_that_still_moves_fails(change, passes):
+    shift = np.array([1.0, 1.0])
+    if passes:
+        assert modelbench.settled(shift, change, "deck") == pytest.approx(0.005)
+    else:
+        with pytest.raises(RunError, match="not settled"):
+            modelbench.settled(shift, change, "deck")
+
+
+@pytest.mark.parametrize("deck", ["detector.sp", "channel.sp"])
+def test_decks_drive_twice_the_incident_wave(deck):
+    # 0 dBm on 50 ohm is 0.3162 V of incident wave, so the EMF behind 50 ohm is 0.6325 V
+    text = (blockruns.DECKS / deck).read_text()
+    expression = re.search(r"^\.param a1 = \{(.*)\}$", text, flags=re.M).group(1)
+    assert eval(expression.replace("p1", "0.0"), {"sqrt": math.sqrt}) == pytest.approx(0.63246, rel=1e-4)
 
 
 # WORST CASE AND CHECK

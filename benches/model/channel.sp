@@ -41,17 +41,18 @@ RSRC emf rfin 50
 
 .control
 * The 6 ps step caps ngspice's step, as in the rise bench. Each level is averaged over its last
-* 10 ns, 40 whole cycles at 4 GHz.
+* 10 ns, 40 whole cycles at 4 GHz, and over the 10 ns before them to show how far it has settled.
 save v(vout)
 tran 6p $&t_end
 let k = 0
 while k < 4
   let t_to = t_first + k*t_step
   let t_from = t_to - 10e-9
+  let t_early = t_to - 20e-9
   meas tran vout_avg avg v(vout) from=$&t_from to=$&t_to
-  echo "level $&k $&vout_avg"
+  meas tran vout_early avg v(vout) from=$&t_early to=$&t_from
+  echo "level $&k $&vout_avg $&vout_early"
   let k = k + 1
 end
-wrdata vout_wave.txt v(vout)
 .endc
 .end

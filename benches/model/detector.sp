@@ -16,7 +16,7 @@ lundet model, detector: the pair's mean shift against RF amplitude at 4 GHz, and
 .param p8 = -6
 .param t_off = 10n
 .param t_ramp = 3n
-.param t_level = 30n
+.param t_level = 60n
 .param t_stop = {t_off + 8*t_level}
 .csparam t_end = {t_stop}
 .csparam t_first = {t_off}
@@ -97,16 +97,19 @@ echo "rs_sr = $&rsr"
 
 * MEAN SHIFT AT EACH LEVEL
 * The 6 ps step caps ngspice's step, as in the rise bench. Each level is averaged over its last
-* 6 ns, 24 whole cycles at 4 GHz.
+* 6 ns, 24 whole cycles at 4 GHz, and over the 6 ns before them to show how far it has settled.
 save v(sd) v(sr)
 tran 6p $&t_end
 let k = 0
 while k < 9
   let t_to = t_first + k*t_step
   let t_from = t_to - 6e-9
+  let t_early = t_to - 12e-9
   meas tran sd_avg avg v(sd) from=$&t_from to=$&t_to
   meas tran sr_avg avg v(sr) from=$&t_from to=$&t_to
-  echo "level $&k $&sd_avg $&sr_avg"
+  meas tran sd_early avg v(sd) from=$&t_early to=$&t_from
+  meas tran sr_early avg v(sr) from=$&t_early to=$&t_from
+  echo "level $&k $&sd_avg $&sr_avg $&sd_early $&sr_early"
   let k = k + 1
 end
 .endc

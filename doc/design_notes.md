@@ -618,12 +618,13 @@ core is the extracted one. For incident power P at frequency f:
 
 - a = T(f) sqrt(2 Z0 P), where T = |V(D)| over the incident wave comes from an `.ac` of the whole
   channel at rest (`op.sp`). T is the tap times the CS gain with the detector's load on D.
-- delta(a) = c1 a^2 + c2 a^4 + c3 a^6, fitted in relative error to eight levels of `detector.sp`:
-  the drawn core fed at RFIN at 4 GHz from a 50 ohm source, 30 ns a level, with SD and SR loaded
-  through 1 H chokes that carry the channel's operating currents and the far ends of fbnet held at
-  the channel's operating point. The chokes make the shift that of the open-circuit source. The
-  levels run from -26 dBm to 1 dB past the largest amplitude that any of 1, 4 and 6 GHz needs at
-  -10 dBm. Below -26 dBm the a^2 term carries the law.
+- delta(a) = c1 a^2 + c2 a^4 + c3 a^6 + c4 a^8, fitted in relative error to eight levels of
+  `detector.sp`: the drawn core fed at RFIN at 4 GHz from a 50 ohm source, 60 ns a level, with SD
+  and SR loaded through 1 H chokes that carry the channel's operating currents and the far ends of
+  fbnet held at the channel's operating point. The chokes make the shift that of the open-circuit
+  source. The levels run from 1 dB below the smallest amplitude that 1, 4 and 6 GHz need at -26 dBm
+  to 1 dB past the largest they need at -10 dBm, so the binding span never leaves the runs. Only the
+  stretch span down to -32 dBm is carried below them by the law.
 - VOUT = VREF + G delta(a) + residual. G is the slope of VOUT against the pair's open-circuit
   voltage in `amp.sp`, where fbnet, the op-amp, the DAC and the bias see the pair as a Thevenin
   source with the source resistance that `detector.sp` measures at 100 kHz. SR's small shift
@@ -642,33 +643,35 @@ the channel gives it 82.5 kohm, because INP follows SD through the divider.
 The two-point calibration fits a straight line through the readings at -24 and -12 dBm, in linear
 power, for each frequency. The reading and both calibration readings add their noise through the
 formula, with weights 1, (1 - u) and u, where u is the reading's place between the two calibration
-readings. Each level's error is the worse end of +-3 sigma.
+readings. Each level's error is the worse end of +-3 sigma, and a level whose low end reaches zero
+power is unbounded on its own.
 
 `channel.sp` is the check on transistors: the whole channel with the code held, 20 ns off, then
--26, -18 and -10 dBm for 200 ns each, read over the last 10 ns. At tt the -26 dBm level was within
-0.6% of its end value 180 ns after it started, and slower corners settle more slowly, so the
-transistors read slightly low.
+-26, -18 and -10 dBm for 250 ns each, read over the last 10 ns. Both transient decks also read the
+10 ns (check) or 6 ns (detector) before the last window, and the bench fails when a level still
+moved by more than 1% of its shift between the two. At slow the figures were 0.15% (check) and
+0.18% (detector).
 
-Figures of `signoff sim signoff/lundet.toml model` at four corners, on the sources of commit
-60ad518 (extracted core, the other blocks as schematics):
+The first cut of the bench used 30 ns detector levels and 200 ns check levels. Runs with longer
+levels showed that neither had settled: at slow the 30 ns shifts were 1.2 to 2.2% above those of
+400 ns levels (60 ns: 0.9 to 1.3%, 100 ns: 0.3 to 0.6%), because VB moves with the RF and the
+level loop pulls it back over about 100 ns, and the check read 1.4 to 3.3% low at 200 ns against
+500 ns at the slow corners. The two errors partly cancelled in `model_match`. With 60 and 250 ns the
+check agrees within 2.4% at slow (0.105 dB) and 0.5% at tt, and the slow corner's calibrated error
+rose from 0.616 to 0.645 dB. Longer levels would cost more than CI's budget allows, because the
+planted fault reruns the whole bench at every corner. One corner takes about 7.5 CPU-minutes: 2 s
+for `op.sp`, 120 s for `detector.sp`, 1 s for `amp.sp` and 330 s for the check.
 
-| figure | tt | slow | slow_hot | fast |
-|---|---|---|---|---|
-| cal_error (dB) | 0.487 (6 GHz) | 0.616 (1 GHz) | 0.647 (6 GHz) | 0.694 (6 GHz) |
-| the same without noise (dB) | 0.182 | 0.398 | 0.206 | 0.119 |
-| match_db | 0.089 | 0.212 | 0.137 | 0.040 |
-| 3 sigma over the -26 dBm rise, 4 GHz, transistors (%) | 5.09 | 4.37 | 6.58 | 7.97 |
-| the same at 6 GHz, model (%) | 7.32 | 6.16 | 9.85 | 11.35 |
-| sigma, 10 us and 1 ms (mV) | 0.121, 0.085 | 0.124, 0.088 | 0.132, 0.092 | 0.116, 0.081 |
-| T at 1, 4, 6 GHz | 2.04, 1.75, 1.45 | 2.15, 1.84, 1.52 | 2.08, 1.73, 1.40 | 1.70, 1.47, 1.23 |
-| G | 8.17 | 8.54 | 7.81 | 7.51 |
-| step (mV) | 2.83 | 2.47 | 2.47 | 3.19 |
+To make room, the `compression` row (printed) moved from the `power` bench, where a third 300 ns
+transient at -20 dBm measured it, to the model, which gives it from delta(a) (14.9% at slow against
+15.8% on transistors). The `channel` bench's bursts were shortened from 200 to 130 ns (160 ns
+apart). Its row asks only for a rise between levels, and the least one read 1.877 mV at fast
+against 2.06 mV before.
 
 The noise row (`noise_3sigma`) now reads its figure on this bench. Its sigma is the same `.noise`
 estimate as before and its rise is the whole channel's at -26 dBm, so the `noise` bench left the
 sign-off and stays for `make noise`, which writes the contributors. Its 6 GHz figure is printed
-from the model's rise. One corner of the bench costs about 6.5 CPU-minutes: 2 s for `op.sp`, 70 s
-for `detector.sp`, 1 s for `amp.sp` and 315 s for the check.
+from the model's rise.
 
 ## Model: the calibrated error misses 0.5 dB at three corners
 
