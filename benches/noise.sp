@@ -57,9 +57,8 @@ set sigma_1hz = "$&sigma_1hz"
 set sigma_1khz = "$&sigma_1khz"
 
 * RISE AT -26 DBM
-* The 6 ps time step caps ngspice's step at 4 GHz, and 4 ps at 6 GHz keeps the same points a cycle.
-* With it the detector's mean shift reads as a reltol=1e-5 run does, where free steps at the default
-* accuracy read it 18% high.
+* The 6 ps time step caps ngspice's step at 4 GHz. With it the detector's mean shift reads as a
+* reltol=1e-5 run does, where free steps at the default accuracy read it 18% high.
 save v(vout)
 tran 6p $&t_end
 meas tran vout_off avg v(vout) from=0 to=$&t_rf
@@ -70,16 +69,5 @@ let share_1hz = 300*$sigma_1hz/signal
 let share_1khz = 300*$sigma_1khz/signal
 echo "three_sigma_1hz_pct = $&share_1hz"
 echo "three_sigma_1khz_pct = $&share_1khz"
-
-* the tap is flat but the CS gain falls, so 6 GHz has the least signal in band
-alterparam f_rf = 6e9
-reset
-tran 4p $&t_end
-meas tran vout_off6 avg v(vout) from=0 to=$&t_rf
-meas tran vout_on6 avg v(vout) from=$&t_avg to=$&t_end
-let signal6 = 1000*(vout_on6 - vout_off6)
-let share_6g = 300*$sigma_1hz/signal6
-echo "rise_m26dbm_6ghz_mv = $&signal6"
-echo "three_sigma_1hz_6ghz_pct = $&share_6g"
 .endc
 .end

@@ -12,7 +12,9 @@ search residual were added. One fresh reviewer, given the specification and that
 P1 to P5 with block decks of its own. Each finding below was worked as a concrete case, and the plan
 carries its fix unless the table says otherwise. The comparator as built (a StrongARM behind a
 dynamic preamplifier) was then read against the specification by one more fresh reviewer, who ran
-its bench and decks of its own and found C1.
+its bench and decks of its own and found C1. For milestone 0.3 one more fresh reviewer read the
+channel model and its bench against the specification, re-ran its decks with longer levels and at
+6 GHz, and found M1 to M7.
 
 .. list-table::
    :header-rows: 1
@@ -209,7 +211,7 @@ its bench and decks of its own and found C1.
      - serious
      - All four pair devices at one size (12/0.75 um), so the tail splits evenly. The ``power`` bench
        prints the compression at -10 dBm against ten times the -20 dBm rise, held by a row of our own.
-     - ``compression`` row at four corners (``power`` bench).
+     - ``compression`` row at four corners (the ``power`` bench, and the model since milestone 0.3).
    * - P4
      - The changed plan counted on MD1's gate capacitance falling from 41.5 to 32 fF. Measured at
        4 GHz the new MD1 loads the CS stage with 46 fF, as the first cut's did.
@@ -236,3 +238,57 @@ its bench and decks of its own and found C1.
        about 5% of a trim step.
      - ``comparator_offset`` rows and ``comparator_decision`` at four corners; ``trim`` bench.
 
+   * - M1
+     - The model's detector levels of 30 ns had not settled. At slow the pair's shift read 1.2, 1.4
+       and 2.2% above that of 400 ns levels at -26, -18 and -10 dBm, because VB moves with the RF
+       and the level loop pulls it back over about 100 ns. The model then understated compression,
+       and the slow corner's calibrated error read 0.616 instead of about 0.650 dB.
+     - serious
+     - Levels of 60 ns (0.9 to 1.3% high at slow against 400 ns, where 100 ns gave 0.3 to 0.6%),
+       because the bench is rerun at every corner by a planted fault and CI's CPU budget bounds it.
+       The bench reads the 6 ns before each level's last window too and fails when the shift moved
+       more than 1% between them (0.18% at slow). The residual bias is in the design notes.
+     - ``model`` bench, ``detector_drift_pct`` at four corners.
+   * - M2
+     - The check on transistors read each level after 200 ns, which left it 1.4 to 3.3% short of
+       its value at 500 ns at slow and slow_hot. With M1 the two errors partly cancelled in
+       ``model_match``, so the row did not really test the model's decomposition.
+     - serious
+     - Levels of 250 ns, and the same guard on the last two 10 ns windows (0.15% at slow). At slow
+       the check then agrees with the model within 2.4% (0.105 dB), at tt within 0.5%.
+     - ``model_match`` row and ``check_drift_pct`` at four corners.
+   * - M3
+     - At 6 GHz and tt the whole channel read 2% below the model at three levels (ratios 0.972,
+       0.982, 0.973 against 0.995, 1.002, 0.980 at 4 GHz), which ``model_match`` at 4 GHz cannot see.
+       The cause was not shown.
+     - minor
+     - Not fixed. A gain error cancels in calibration, and the signal-to-noise is about 2%
+       optimistic, about 0.01 dB of calibrated error. T is still taken at D.
+     - None in CI; the reviewer's 6 GHz run.
+   * - M4
+     - The three-term fit left a shaped residual of +-0.8%, largest at the lowest level, and the
+       model evaluated 6 GHz at -26 dBm at 0.83 of the lowest fitted amplitude with no guard.
+     - minor
+     - Four terms, and levels from 1 dB below the smallest amplitude that 1, 4 and 6 GHz need at
+       -26 dBm. The law refuses amplitudes below the runs, except for the stretch span to -32 dBm,
+       which it carries by the square-law term. The misfit is now 0.21%.
+     - ``fit_misfit_pct`` at four corners; tests of the range guard.
+   * - M5
+     - No test covered the sign of SR's term. With it flipped ``model_match`` read 0.450 dB at tt,
+       inside the row, and with settled levels the slip moves the model by only 0.03 to 0.19 dB.
+     - minor
+     - The combination is a function of its own, tested with unequal SD and SR shifts in both
+       orders.
+     - ``tests/test_model.py``.
+   * - M6
+     - Nothing checks the absolute power scale. A factor in the decks' EMF would cancel in
+       ``model_match``, because both decks share the expression.
+     - minor
+     - A test evaluates both decks' EMF at 0 dBm against 0.6325 V.
+     - ``tests/test_model.py``.
+   * - M7
+     - One unbounded level (-32 dBm at slow and 1 GHz) blanked the whole error curve of the record,
+       although -31 dBm read 6.26 dB and -10 dBm 0.309 dB.
+     - minor
+     - The error is unbounded level by level.
+     - ``tests/test_model.py``.

@@ -658,8 +658,7 @@ levels showed that neither had settled: at slow the 30 ns shifts were 1.2 to 2.2
 level loop pulls it back over about 100 ns, and the check read 1.4 to 3.3% low at 200 ns against
 500 ns at the slow corners. The two errors partly cancelled in `model_match`. With 60 and 250 ns the
 check agrees within 2.4% at slow (0.105 dB) and 0.5% at tt, and the slow corner's calibrated error
-rose from 0.616 to 0.645 dB. Longer levels would cost more than CI's budget allows, because the
-planted fault reruns the whole bench at every corner. One corner takes about 7.5 CPU-minutes: 2 s
+rose from 0.616 to 0.645 dB. Longer levels would cost more than CI's budget allows. One corner takes about 7.5 CPU-minutes: 2 s
 for `op.sp`, 120 s for `detector.sp`, 1 s for `amp.sp` and 330 s for the check.
 
 To make room, the `compression` row (printed) moved from the `power` bench, where a third 300 ns
@@ -668,24 +667,40 @@ transient at -20 dBm measured it, to the model, which gives it from delta(a) (14
 apart). Its row asks only for a rise between levels, and the least one read 1.877 mV at fast
 against 2.06 mV before.
 
-The noise row (`noise_3sigma`) now reads its figure on this bench. Its sigma is the same `.noise`
-estimate as before and its rise is the whole channel's at -26 dBm, so the `noise` bench left the
-sign-off and stays for `make noise`, which writes the contributors. Its 6 GHz figure is printed
-from the model's rise.
+The `noise` bench keeps the noise row (`noise_3sigma`). It now runs only the `.noise` analysis and
+the -26 dBm transient at 4 GHz, and the 6 GHz figure, which is printed only, comes from the model's
+rise (`model.three_sigma_1hz_6ghz_pct`). This saved a 300 ns transient at 4 ps steps at every corner.
+
+Figures of the model bench in `bash .ci/run` on a clean clone of commit a2f9d0a (extracted core,
+the other blocks as schematics):
+
+| figure | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| cal_error (dB) | 0.457 (6 GHz) | 0.645 (1 GHz) | 0.618 (6 GHz) | 0.687 (6 GHz) |
+| the same without noise (dB) | 0.228 | 0.423 | 0.249 | 0.133 |
+| match_db | 0.024 | 0.105 | 0.051 | 0.027 |
+| compression at 4 GHz (%) | 6.93 | 14.87 | 6.98 | 3.99 |
+| 3 sigma over the -26 dBm rise at 6 GHz, model (%) | 7.32 | 6.20 | 9.83 | 11.29 |
+| sigma, 10 us and 1 ms (mV) | 0.121, 0.085 | 0.124, 0.088 | 0.132, 0.092 | 0.116, 0.081 |
+| T at 1, 4, 6 GHz | 2.04, 1.75, 1.45 | 2.15, 1.84, 1.52 | 2.08, 1.73, 1.40 | 1.70, 1.47, 1.23 |
+| G | 8.17 | 8.54 | 7.81 | 7.51 |
+| step (mV) | 2.83 | 2.47 | 2.47 | 3.19 |
 
 ## Model: the calibrated error misses 0.5 dB at three corners
 
-The row is met at tt (0.487 dB) and missed at slow (0.616 dB), slow_hot (0.647 dB) and fast
-(0.694 dB). Two causes pull against each other.
+The row is met at tt (0.457 dB) and missed at slow (0.645 dB), slow_hot (0.618 dB) and fast
+(0.687 dB). Two causes pull against each other.
 
 - At 6 GHz the CS gain has fallen (T is 1.23 at fast against 1.70 at 1 GHz), so the -26 dBm rise is
-  small against the noise. At fast 3 sigma of one reading is 11.35% of that rise, 0.52 dB before
+  small against the noise. At fast 3 sigma of one reading is 11.3% of that rise, 0.52 dB before
   the calibration readings' noise or any compression.
-- At 1 GHz the gain is highest, and at slow the pair's compression at -10 dBm leaves 0.398 dB after
+- At 1 GHz the gain is highest, and at slow the pair's compression at -10 dBm leaves 0.423 dB after
   calibration without any noise.
 
 Three attempts were recorded, each with the model's block runs at all four corners (the check on
-transistors left out, since none of them changes the model's agreement):
+transistors left out, since none of them changes the model's agreement). They were run on the
+first cut of the bench (30 ns detector levels, a three-term fit), which read the committed design
+at 0.487, 0.616, 0.647 and 0.694 dB, so they compare with those figures:
 
 - Attempt 1, calibration averaging: each calibration reading averaged 10 us, as the reading is:
   0.560, 0.653, 0.751 and 0.815 dB. Averaged 1 ms (the choice kept): 0.487, 0.616, 0.647 and
@@ -701,18 +716,21 @@ transistors left out, since none of them changes the model's agreement):
   0.729 dB), because T fell at 4 and 6 GHz on the extracted load.
 
 None came within 0.15 dB of the row, so the design keeps its sizes, and the row stands on the
-pending list with 0.694 dB on the committed design (0.657 dB the best attempt, at slow). Meeting it needs
-about 1.4 times the rise over the noise at 6 GHz and fast while the compression at 1 GHz and slow
-falls. That means a flatter T over frequency and corners (peaking in the CS stage, or a bias that
-holds gm times RL) together with a larger pair that the CS stage can still drive, which is a
-redesign of the drawn core.
+pending list with 0.687 dB on the committed design (the best attempt read 0.657 dB against the
+first bench's 0.694 dB). Meeting it needs about 1.4 times the rise over the noise at 6 GHz and fast
+while the compression at 1 GHz and slow falls. That means a flatter T over frequency and corners
+(peaking in the CS stage, or a bias that holds gm times RL) together with a larger pair that the CS
+stage can still drive, which is a redesign of the drawn core.
 
 ## Model: the planted fault
 
 `tests/faults/opamp_pair_narrow.patch` enters the op-amp's input pair as 19.2 um where 192 um was
 meant. The model's block runs give sigma of 0.234 mV at tt and 0.228 mV at fast against 0.121 and
-0.116 mV, so 3 sigma over the -26 dBm rise moves to about 10% at tt and 16% at fast, and the
-`noise_3sigma` row must fail (the calibrated error moves to 0.95 and 1.49 dB). The fault keeps the
-op-amp's DC gain, so `model_match` cannot see it, because the model takes its gain from the same
-cells. Only a slip that the block runs cannot see, such as an output that has not settled within
-the check, moves that row.
+0.116 mV, so the calibrated error moves to 0.95 and 1.49 dB (first cut of the bench), and 3 sigma
+over the -26 dBm rise to about 10% at tt and 16% at fast. The fault names `noise_3sigma`, which
+reads the same `.noise` sigma that the model takes. The calibrated error is already missed, and
+`model_match` cannot see the slip, because the op-amp keeps its DC gain and the model takes its gain
+from the same cells. Only a slip that the block runs cannot see, such as an output that has not
+settled within the check, moves that row. Naming a row of the model bench would also rerun that
+bench, about 7.5 CPU-minutes a corner, at every corner, which CI's budget cannot hold beside the
+bench's own run.
