@@ -291,6 +291,7 @@ class Judged:
     pending: str | None = None
     source: str = ""
     values: list = field(default_factory=list)
+    found: list = field(default_factory=list)    # the Values behind the cells
 
 
 def corner_cell(row, values):
@@ -313,14 +314,41 @@ def corner_cell(row, values):
     return shown
 
 
-def judge(row, values, pending=None):
+def printed_in_run(folder, row, corner):
+    """A stretch row's figure, or its note, as the bench printed it at one corner.
+
+    signoff leaves a stretch row out of values.csv at every corner once one corner gave no value,
+    so the bench's own log is read there. A line 'name: text' in place of the figure is shown as
+    its first words (the model prints 'cal_error_32: unbounded, ...').
+    """
+    name = row.figure.split(".", 1)[1]
+    stem = re.sub(r"_(db|pct|mv|ns|deg|us|mw)$", "", name)
+    for log in ("command.log", "run.log"):
+        path = Path(folder) / "spec" / row.bench / corner / log
+        if not path.is_file():
+            continue
+        text = path.read_text(errors="replace")
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.M)
+        if found:
+            try:
+                return Value(corner=corner, value=float(found[-1]))
+            except ValueError:
+                raise DatasheetError(f"{path}: {name} = {found[-1]!r} is not a number") from None
+        note = re.findall(rf"^{re.escape(stem)}:\s*([^,]+)", text, flags=re.M)
+        if note:
+            return note[-1].strip()
+    return None
+
+
+def judge(row, values, pending=None, printed=None):
     """Table cells, status and worst figure of one row from its values."""
     cells, worst_at = {}, []
     missing = []
+    printed = printed or {}
     for corner in row.corners:
         found = [value for value in values if value.corner == corner]
         if not found:
-            cells[corner] = "not measured"
+            cells[corner] = printed.get(corner, "not measured")
             missing.append(corner)
             continue
         cells[corner] = corner_cell(row, found)
@@ -342,7 +370,7 @@ def judge(row, values, pending=None):
     else:
         status = "met" if all(meets(row, value.value) for value in values) else "not met"
     return Judged(row, cells, status, figure, corner, pending,
-                  values=[value.value for value in values])
+                  values=[value.value for value in values], found=list(values))
 
 
 def status_text(judged):
@@ -423,7 +451,8 @@ def agree(judged, report):
         if row.min is None and row.max is None:
             return
         # a stretch row missing at some corners may be reported either way
-        partial = any(cell == "not measured" for cell in judged.cells.values())
+        partial = any(corner not in {value.corner for value in judged.found}
+                      for corner in row.corners)
         if judged.figure is None:
             ours = {"not measured"}
         elif all(meets(row, value) for value in judged.values):
@@ -474,7 +503,15 @@ def read_run(config, folder, pending, root=Path("."), with_report=True):
             sources[row.bench] = bench_source(config, row.bench, root)
             check_source(folder, row.bench, sources[row.bench])
         found = values.get(row.name, [])
-        entry = judge(row, found, pending_reason(pending, config, row))
+        printed = {}
+        if row.stretch:
+            for corner in set(row.corners) - {value.corner for value in found}:
+                seen = printed_in_run(folder, row, corner)
+                if isinstance(seen, Value):
+                    found = found + [seen]
+                elif seen:
+                    printed[corner] = seen
+        entry = judge(row, found, pending_reason(pending, config, row), printed)
         entry.source = sources[row.bench].label
         if report:
             agree(entry, report)

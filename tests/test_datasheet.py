@@ -232,3 +232,20 @@ def test_datasheet_without_a_model_run_writes_nothing(tmp_path):
     with pytest.raises(DatasheetError, match="model.json: not found"):
         datasheet.write(run, run, "abc1234", doc / "datasheet.md", "signoff run")
     assert list(doc.iterdir()) == []
+
+
+def test_stretch_figure_read_from_the_bench_log(tmp_path):
+    row = datasheet.Row(name="reach", figure="model.reach_db", max=0.5, stretch=True,
+                        corners=["tt", "slow", "fast"])
+    for corner, text in (("tt", "gain = 8\nreach_db = 3.19\n"),
+                         ("slow", "reach: unbounded, the low end reaches zero\n"),
+                         ("fast", "reach_db = oops\n")):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    found = datasheet.printed_in_run(tmp_path, row, "tt")
+    assert (found.corner, found.value) == ("tt", 3.19)
+    assert datasheet.printed_in_run(tmp_path, row, "slow") == "unbounded"
+    assert datasheet.printed_in_run(tmp_path, row, "slow_hot") is None
+    with pytest.raises(DatasheetError):
+        datasheet.printed_in_run(tmp_path, row, "fast")
