@@ -68,7 +68,8 @@ channel model and its bench against the specification, re-ran its decks with lon
      - serious
      - RF-on segments of 300 ns at most (``settle`` excepted, S2), separate short runs, no run over
        10 minutes, faults on short benches, wall time printed.
-     - Wall time printed by ``.ci/run``.
+     - Wall and CPU time printed by ``.ci/run``. The model's check keeps its three levels to
+       250 ns each, and its planted fault sits on the short ``noise`` bench.
    * - R8
      - With R3 = R1 = 100 ohm the sizing drives C to 0.5 pF and L to 9 to 10 nH, and S11 reaches
        -9.9 dB at 6 GHz; Li's printed 0.894 nH does not satisfy his equation 3.4.
@@ -103,7 +104,8 @@ channel model and its bench against the specification, re-ran its decks with lon
      - serious
      - cal_error integrates flicker from 1 Hz and passes both calibration readings' noise through the
        calibration formula.
-     - The model's ``cal_error`` row, not built yet; ``make noise`` prints both figures.
+     - The model's ``cal_error`` row (1 Hz judged, 1 kHz printed beside it); ``make noise`` prints both
+       figures.
    * - S4
      - At slow (1.08 V, -10 C) with tap 0.58, gain 4.4 and Vov 0.18 V, -10 dBm asks VOUT for 1.01 V
        against 0.93 V, and the clipped reading is 0.7 dB low.

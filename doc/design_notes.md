@@ -671,8 +671,13 @@ The `noise` bench keeps the noise row (`noise_3sigma`). It now runs only the `.n
 the -26 dBm transient at 4 GHz, and the 6 GHz figure, which is printed only, comes from the model's
 rise (`model.three_sigma_1hz_6ghz_pct`). This saved a 300 ns transient at 4 ps steps at every corner.
 
-Figures of the model bench in `bash .ci/run` on a clean clone of commit a2f9d0a (extracted core,
-the other blocks as schematics):
+The whole CI run on a clean clone took 2124 s of wall time and 173 CPU-minutes on 8 cores while
+the planted op-amp fault named the noise row on the model bench (a2f9d0a), because the fault reran
+that bench at every corner. With the row back on the `noise` bench it took 1287 s and 138
+CPU-minutes (bd27e38).
+
+Figures of the model bench in `bash .ci/run` on clean clones of commits a2f9d0a and bd27e38, which
+gave the same figures (extracted core, the other blocks as schematics):
 
 | figure | tt | slow | slow_hot | fast |
 |---|---|---|---|---|
