@@ -6,7 +6,7 @@ lundet channel: power-up search by the logic, then off, -30, -20 and -10 dBm at 
 
 * TIMELINE
 * Reset until 200 ns, search done near 8.9 us with RF off, then from 9.3 us three RF bursts, each
-* ramped in over 20 ns from off, held 180 ns and followed by 50 ns off. Each reading is the mean of
+* ramped in over 20 ns from off, held 110 ns and followed by 30 ns off. Each reading is the mean of
 * its burst's last 25 ns (100 carrier cycles).
 .param f_rf = 4e9
 .param t_reset = 200n
