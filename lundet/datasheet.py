@@ -403,15 +403,20 @@ class Report:
     date: str
 
 
+def read_json(path, missing=""):
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found{missing}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 def read_report(folder, config_name):
     """report.json of `signoff run`, with the spec check's items and stretch notes."""
     path = Path(folder) / "report.json"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: not found; the datasheet is made from a finished `signoff run`")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    report = read_json(path, "; the datasheet is made from a finished `signoff run`")
 
     def need(table, key, kind, where):
         if not isinstance(table, dict) or key not in table or not isinstance(table[key], kind):
@@ -529,12 +534,7 @@ def read_run(config, folder, pending, root=Path("."), with_report=True):
 def read_model(path):
     """model.json of one corner, checked for every key and length the curves use."""
     path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: not found")
-    try:
-        data = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    data = read_json(path)
     for key in MODEL_KEYS:
         if key not in data:
             raise DatasheetError(f"{path}: no key {key}")
