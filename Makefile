@@ -42,9 +42,17 @@ build/.setup: pyproject.toml
 pytest: setup all
 	$(PYTHON) -m pytest -q tests
 
+# SIGN-OFF RUNS
+# Each run's commit and tree state are written beside its folder, because signoff empties the
+# folder when it starts.
 signoff: setup all layout
+	@mkdir -p build/signoff
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
+	  record=build/signoff/$$(basename $$config .toml).commit; \
+	  commit=$$(git rev-parse HEAD) && changes=$$(git status --porcelain) || exit 1; \
+	  { echo "commit $$commit"; if [ -z "$$changes" ]; then echo "tree clean"; else echo "tree dirty"; fi; } \
+	    > $$record || exit 1; \
+	  echo "== signoff run $$config, commit $$commit"; \
 	  signoff run $$config || exit 1; \
 	done
 

@@ -3,7 +3,7 @@
 import argparse
 import csv
 import datetime
-import fnmatch
+import hashlib
 import json
 import math
 import re
@@ -23,10 +23,11 @@ CURVE_FREQUENCIES = ("1", "4", "6")     # GHz, the keys of model.json
 COMMAND_SOURCES = {"model": "model", "logic": "Icarus", "flow": "OpenROAD flow"}
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-WHERE = re.compile(r"^(?P<corner>\w+)(?: sample (?P<sample>\d+)|, (?P<statistic>sigma/mean|3sigma|sigma|mean)"
+WHERE = re.compile(r"^(?P<corner>\w+)(?P<changes>(?: \w+=\S+)*)"
+                   r"(?: sample (?P<sample>\d+)|, (?P<statistic>sigma/mean|3sigma|sigma|mean)"
                    r" of (?P<count>\d+) samples)?$")
-STRETCH_NOTE = re.compile(r"^stretch row (?P<name>\w+), (?P<status>met|missed|measured|not measured)\b")
 MODEL_KEYS = ("power_dbm", "rise_v", "error_db", "error_noiseless_db", "vref_v", "offset_v")
+RECORD_SUFFIX = ".commit"               # written beside the run folder by `make signoff`
 
 
 class DatasheetError(Exception):
@@ -72,14 +73,23 @@ def read_toml(path):
         raise DatasheetError(f"{path}: {error}") from None
 
 
+def read_tables(path, root, seen=()):
+    """A configuration's tables, each included file before the file that includes it."""
+    if path in seen:
+        raise DatasheetError(f"{path}: included by itself")
+    top = read_toml(path)
+    included = top.get("include", [])
+    tables = []
+    for name in [included] if isinstance(included, str) else included:
+        tables += read_tables(root / name, root, (*seen, path))
+    return tables + [top]
+
+
 def load_config(path, root=Path(".")):
     """A sign-off configuration with the files it includes, as corners, rows, benches and layouts."""
     path = Path(path)
-    top = read_toml(path)
-    included = top.get("include", [])
-    # included rows first, as signoff lists them
-    tables = [read_toml(root / name) for name in ([included] if isinstance(included, str) else included)]
-    tables.append(top)
+    tables = read_tables(path, Path(root))
+    top = tables[-1]
 
     corners, specs, benches, layouts = [], [], {}, {}
     for table in tables:
@@ -98,7 +108,7 @@ def load_config(path, root=Path(".")):
     rows = []
     for spec in specs:
         # mismatch samples run at the typical corner unless the row names its corners
-        default = typical if spec.get("samples") else names
+        default = typical[:1] if spec.get("samples") else names
         try:
             row = Row(name=spec["name"], figure=spec["figure"], about=spec.get("about", ""),
                       unit=spec.get("unit", ""), min=spec.get("min"), max=spec.get("max"),
@@ -116,25 +126,19 @@ def load_config(path, root=Path(".")):
     return Config(name, path, corners, rows, benches, layouts)
 
 
-def read_pending(path):
-    """Keys and reasons of the pending list; rows with keys of the project's own are kept too."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: pending list not found")
-    pending = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        key, _, reason = line.strip().partition(" ")
-        pending[key] = reason.strip()
-    return pending
+def number(value):
+    return f"{value:.4g}"
 
 
-def pending_reason(pending, config, row):
-    for key, reason in pending.items():
-        if fnmatch.fnmatchcase(f"{config.name}:spec:{row.name}", key):
-            return reason
-    return None
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.min is not None and row.max is not None:
+        return f"{number(row.min)} to {number(row.max)}{unit}"
+    if row.max is not None:
+        return f"at most {number(row.max)}{unit}"
+    if row.min is not None:
+        return f"at least {number(row.min)}{unit}"
+    return "none"
 
 
 # SOURCE OF EACH BENCH'S FIGURES
@@ -205,188 +209,63 @@ def check_source(folder, bench_name, source):
 class Value:
     corner: str
     value: float
+    where: str = ""
+    unit: str = ""
+    changes: str = ""       # conditions set by --at, as " vdd=1.08"
     sample: int | None = None
     statistic: str | None = None
     count: int | None = None
 
 
 def read_values(path):
-    """values.csv of a signoff run: row -> [Value]."""
+    """values.csv of a signoff run: row -> [Value], in the file's order."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path}: not found")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
+    try:
+        with path.open(newline="") as handle:
+            lines = list(csv.reader(handle))
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise DatasheetError(f"{path}: unreadable ({error})") from None
     if not lines or lines[0] != VALUES_HEADER:
         raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
     values = {}
-    for number, fields in enumerate(lines[1:], start=2):
+    for line_number, fields in enumerate(lines[1:], start=2):
         if not fields:
             continue
         if len(fields) != len(VALUES_HEADER):
-            raise DatasheetError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
-        row, where, text, _, _ = fields
+            raise DatasheetError(f"{path}:{line_number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        row, where, text, unit, _ = fields
         match = WHERE.match(where)
         if not match:
-            raise DatasheetError(f"{path}:{number}: unreadable place {where!r}")
+            raise DatasheetError(f"{path}:{line_number}: unreadable place {where!r}")
         try:
             value = float(text)
         except ValueError:
-            raise DatasheetError(f"{path}:{number}: value {text!r} of row {row} is not a number") from None
+            raise DatasheetError(f"{path}:{line_number}: value {text!r} of row {row} is not a number") from None
         if not math.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value {text!r} of row {row} is not finite")
+            raise DatasheetError(f"{path}:{line_number}: value {text!r} of row {row} is not finite")
         values.setdefault(row, []).append(Value(
-            corner=match["corner"], value=value,
+            corner=match["corner"], value=value, where=where, unit=unit, changes=match["changes"],
             sample=int(match["sample"]) if match["sample"] else None,
             statistic=match["statistic"], count=int(match["count"]) if match["count"] else None))
     return values
 
 
-# JUDGEMENT
-
-def meets(row, value):
-    if row.min is not None and value < row.min:
-        return False
-    if row.max is not None and value > row.max:
-        return False
-    # signoff fails a lone max of zero or more that is met only by a negative figure
-    if row.max is not None and row.min is None and row.max >= 0 and value < 0 and row.statistic is None:
-        return False
-    return True
-
-
-def worst(row, values):
-    """The value nearest to or furthest past the limit; None for a row with no limit."""
-    if row.min is None and row.max is None:
-        return None
-    if row.min is None:
-        return max(values)
-    if row.max is None:
-        return min(values)
-    return min(values, key=lambda value: min(row.max - value, value - row.min))
-
-
-def number(value):
-    return f"{value:.4g}"
-
-
-def limit_text(row):
-    unit = f" {row.unit}" if row.unit else ""
-    if row.min is not None and row.max is not None:
-        return f"{number(row.min)} to {number(row.max)}{unit}"
-    if row.max is not None:
-        return f"at most {number(row.max)}{unit}"
-    if row.min is not None:
-        return f"at least {number(row.min)}{unit}"
-    return "none"
-
-
-@dataclass
-class Judged:
-    row: Row
-    cells: dict             # corner -> text, only the row's corners
-    status: str             # met, not met, stretch
-    figure: float | None    # the row's worst over its corners
-    corner: str | None      # where that figure is
-    pending: str | None = None
-    source: str = ""
-    values: list = field(default_factory=list)
-    found: list = field(default_factory=list)    # the Values behind the cells
-
-
-def corner_cell(row, values):
+def corner_cell(values, unit=""):
+    """One corner's values as printed: the value, or the range over samples or repeated figures."""
     numbers = [value.value for value in values]
+    low, high = min(numbers), max(numbers)
+    shown = number(low) if number(low) == number(high) else f"{number(low)} to {number(high)}"
+    if unit:
+        shown += f" {unit}"
     statistic = next((value.statistic for value in values if value.statistic), None)
-    samples = [value for value in values if value.sample is not None]
-    picked = worst(row, numbers)
     if statistic:
-        count = values[0].count
-        shown = number(picked) if picked is not None else " to ".join(number(v) for v in sorted(numbers))
-        return f"{shown} ({statistic} of {count})"
-    if picked is None:
-        low, high = min(numbers), max(numbers)
-        shown = number(low) if low == high else f"{number(low)} to {number(high)}"
-    else:
-        shown = number(picked)
+        return f"{shown} ({statistic} of {values[0].count})"
+    samples = {value.sample for value in values if value.sample is not None}
     if samples:
-        what = "worst" if picked is not None else "range"
-        return f"{shown} ({what} of {len(samples)})"
+        return f"{shown} ({len(samples)} samples)"
     return shown
-
-
-def printed_in_run(folder, row, corner):
-    """A stretch row's figure, or its note, as the bench printed it at one corner.
-
-    signoff leaves a stretch row out of values.csv at every corner once one corner gave no value,
-    so the bench's own log is read there. A line 'name: text' in place of the figure is shown as
-    its first words (the model prints 'cal_error_32: unbounded, ...').
-    """
-    name = row.figure.split(".", 1)[1]
-    stem = re.sub(r"_(db|pct|mv|ns|deg|us|mw)$", "", name)
-    for log in ("command.log", "run.log"):
-        path = Path(folder) / "spec" / row.bench / corner / log
-        if not path.is_file():
-            continue
-        text = path.read_text(errors="replace")
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, flags=re.M)
-        if found:
-            try:
-                return Value(corner=corner, value=float(found[-1]))
-            except ValueError:
-                raise DatasheetError(f"{path}: {name} = {found[-1]!r} is not a number") from None
-        note = re.findall(rf"^{re.escape(stem)}:\s*([^,]+)", text, flags=re.M)
-        if note:
-            return note[-1].strip()
-    return None
-
-
-def judge(row, values, pending=None, printed=None):
-    """Table cells, status and worst figure of one row from its values."""
-    cells, worst_at = {}, []
-    missing = []
-    printed = printed or {}
-    for corner in row.corners:
-        found = [value for value in values if value.corner == corner]
-        if not found:
-            cells[corner] = printed.get(corner, "not measured")
-            missing.append(corner)
-            continue
-        cells[corner] = corner_cell(row, found)
-        picked = worst(row, [value.value for value in found])
-        if picked is not None:
-            worst_at.append((picked, corner))
-    stray = sorted({value.corner for value in values} - set(row.corners))
-    for corner in stray:
-        cells[corner] = corner_cell(row, [value for value in values if value.corner == corner])
-
-    figure = corner = None
-    if worst_at:
-        figure = worst(row, [value for value, _ in worst_at])
-        corner = next(at for value, at in worst_at if value == figure)
-    if row.stretch:
-        status = "stretch"
-    elif pending is not None or missing:
-        status = "not met"
-    else:
-        status = "met" if all(meets(row, value.value) for value in values) else "not met"
-    return Judged(row, cells, status, figure, corner, pending,
-                  values=[value.value for value in values], found=list(values))
-
-
-def status_text(judged):
-    if judged.status == "stretch":
-        return "stretch"
-    if judged.status == "met":
-        return "met"
-    unit = f" {judged.row.unit}" if judged.row.unit else ""
-    text = "**not met**"
-    if judged.figure is not None:
-        text += f", {number(judged.figure)}{unit} at {judged.corner}"
-    elif all(cell == "not measured" for cell in judged.cells.values()):
-        text += ", not measured"
-    if judged.pending is not None:
-        text += " (pending)"
-    return text
 
 
 # SIGN-OFF REPORT
@@ -398,8 +277,9 @@ class Report:
     version: str
     figures: dict
     items: dict             # spec item name -> item
-    stretch: dict           # stretch row name -> met, missed, measured or not measured
     checks: dict
+    inputs: dict            # path -> sha256
+    path: Path
     date: str
 
 
@@ -414,7 +294,7 @@ def read_json(path, missing=""):
 
 
 def read_report(folder, config_name):
-    """report.json of `signoff run`, with the spec check's items and stretch notes."""
+    """report.json of `signoff run`, with the spec check's items."""
     path = Path(folder) / "report.json"
     report = read_json(path, "; the datasheet is made from a finished `signoff run`")
 
@@ -429,54 +309,135 @@ def read_report(folder, config_name):
     verdict = need(report, "verdict", str, "the report")
     figures = need(report, "figures", dict, "the report")
     checks = need(report, "checks", dict, "the report")
+    inputs = need(report, "inputs", dict, "the report")
     spec = need(checks, "spec", dict, "checks")
     items = {}
     for item in need(spec, "items", list, "checks.spec"):
         for key in ("name", "status", "text"):
             need(item, key, str, "a checks.spec item")
-        if item["status"] not in ("pass", "fail"):
-            raise DatasheetError(f"{path}: spec item {item['name']} has status {item['status']!r}")
         items[item["name"]] = item
-    stretch = {}
-    for note in need(spec, "notes", list, "checks.spec"):
-        match = STRETCH_NOTE.match(note) if isinstance(note, str) else None
-        if match:
-            stretch[match["name"]] = match["status"]
     date = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).strftime("%Y-%m-%d")
-    return Report(name, verdict, str(report.get("version", "")), figures, items, stretch, checks, date)
+    return Report(name, verdict, str(report.get("version", "")), figures, items, checks, inputs, path, date)
 
 
-def agree(judged, report):
-    """The report's verdict on each row must be the one drawn from values.csv."""
-    row = judged.row
-    if row.stretch:
-        status = report.stretch.get(row.name)
-        if status is None:
-            raise DatasheetError(f"report.json of {report.name}: no note on stretch row {row.name}")
-        if row.min is None and row.max is None:
-            return
-        # a stretch row missing at some corners may be reported either way
-        partial = any(corner not in {value.corner for value in judged.found}
-                      for corner in row.corners)
-        if judged.figure is None:
-            ours = {"not measured"}
-        elif all(meets(row, value) for value in judged.values):
-            ours = {"met", "not measured"} if partial else {"met"}
-        else:
-            ours = {"missed", "not measured"} if partial else {"missed"}
-        if status not in ours:
-            raise DatasheetError(f"report.json of {report.name}: stretch row {row.name} {status}, "
-                                 f"values.csv gives {' or '.join(sorted(ours))}")
+# RUN RECORD
+
+@dataclass
+class Record:
+    commit: str
+    clean: bool
+
+    @property
+    def label(self):
+        return f"commit {self.commit[:7]}" + ("" if self.clean else " with uncommitted changes")
+
+
+def record_path(folder):
+    folder = Path(folder)
+    return folder.parent / (folder.name + RECORD_SUFFIX)
+
+
+def read_record(folder):
+    """The commit and tree state that `make signoff` wrote beside the run folder before the run."""
+    path = record_path(folder)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: not found; `make signoff` records the commit of each run there")
+    fields = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.strip().partition(" ")
+        if key:
+            fields[key] = value.strip()
+    commit, tree = fields.get("commit", ""), fields.get("tree")
+    if not re.fullmatch(r"[0-9a-f]{40}", commit) or tree not in ("clean", "dirty"):
+        raise DatasheetError(f"{path}: expected the lines 'commit <40 hex digits>' and 'tree clean' or 'tree dirty'")
+    return Record(commit, tree == "clean")
+
+
+def git(*arguments, root=Path(".")):
+    result = subprocess.run(["git", *arguments], cwd=root, capture_output=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git {' '.join(arguments)} failed: {result.stderr.decode(errors='replace').strip()}")
+    return result.stdout
+
+
+def check_record(record, report, root=Path(".")):
+    """The run must have started after its record, and a clean tree's inputs must be the commit's files."""
+    path = record_path(report.path.parent)
+    if report.path.stat().st_mtime < path.stat().st_mtime:
+        raise DatasheetError(f"{report.path} is older than {path}, so the recorded run did not finish")
+    if not record.clean or not report.inputs:
         return
+    tracked = set(git("ls-tree", "-r", "--name-only", record.commit, root=root).decode().splitlines())
+    for name, digest in sorted(report.inputs.items()):
+        if name not in tracked:
+            continue
+        blob = git("cat-file", "blob", f"{record.commit}:{name}", root=root)
+        if hashlib.sha256(blob).hexdigest() != digest:
+            raise DatasheetError(f"{report.path}: input {name} is not the file of commit {record.commit[:7]}, "
+                                 f"so the run is not of the recorded commit")
+
+
+# ROWS
+
+@dataclass
+class Entry:
+    row: Row
+    cells: dict             # corner -> text
+    status: str             # met or not met by signoff's item, or stretch
+    figure: float | None    # signoff's worst over the row's corners
+    corner: str | None      # where that figure is
+    pending: str | None = None
+    source: str = ""
+
+
+def report_figure(report, row):
+    for key in (f"spec.{row.name}", f"spec.{row.name}.schematic"):
+        if key in report.figures:
+            return report.figures[key]
+    return None
+
+
+def row_entry(row, values, report):
+    """A row's cells from values.csv, and its status and worst figure from report.json."""
+    cells = {}
+    for corner in row.corners:
+        found = [value for value in values if value.corner == corner]
+        cells[corner] = corner_cell(found) if found else "not measured"
+    for corner in dict.fromkeys(value.corner for value in values if value.corner not in row.corners):
+        cells[corner] = corner_cell([value for value in values if value.corner == corner])
+
+    figure = report_figure(report, row)
+    if (figure is None) != (not values):
+        raise DatasheetError(f"{report.path}: row {row.name} has {'no' if figure is None else 'a'} figure, but "
+                             f"values.csv holds {len(values)} values of it; are they of one run?")
+    corner = None
+    if figure is not None:
+        place = next((value for value in values if value.value == figure), None)
+        if place is None:
+            raise DatasheetError(f"{report.path}: figure {figure:g} of row {row.name} is not among its values.csv")
+        corner = place.corner
+    if row.stretch:
+        return Entry(row, cells, "stretch", figure, corner)
+
     item = report.items.get(row.name)
     if item is None:
-        raise DatasheetError(f"report.json of {report.name}: no spec item for row {row.name}")
-    if item.get("pending") and judged.pending is None:
-        judged.pending = item["pending"]
-        judged.status = "not met"
-    if judged.pending is None and (item["status"] == "pass") != (judged.status == "met"):
-        raise DatasheetError(f"report.json of {report.name}: row {row.name} is {item['status']}, "
-                             f"values.csv gives {judged.status} ({item['text']})")
+        raise DatasheetError(f"{report.path}: no spec item for row {row.name}")
+    status = "met" if item["status"] == "pass" else "not met"
+    return Entry(row, cells, status, figure, corner, item.get("pending"))
+
+
+def status_text(found):
+    if found.status in ("met", "stretch"):
+        return found.status
+    unit = f" {found.row.unit}" if found.row.unit else ""
+    text = "**not met**"
+    if found.figure is not None:
+        text += f", {number(found.figure)}{unit} at {found.corner}"
+    else:
+        text += ", not measured"
+    if found.pending is not None:
+        text += " (pending)"
+    return text
 
 
 # ONE RUN
@@ -485,48 +446,35 @@ def agree(judged, report):
 class Run:
     config: Config
     folder: Path
-    report: Report | None
-    judged: list
+    report: Report
+    record: Record
+    entries: list
     date: str
 
 
-def read_run(config, folder, pending, root=Path("."), with_report=True):
+def read_run(config, folder, root=Path(".")):
     folder = Path(folder)
     if not folder.is_dir():
         raise DatasheetError(f"{folder}: run folder not found")
     values = read_values(folder / "spec" / "values.csv")
-    report = read_report(folder, config.name) if with_report else None
+    report = read_report(folder, config.name)
+    record = read_record(folder)
+    check_record(record, report, root)
     known = {row.name for row in config.rows}
     unknown = sorted(set(values) - known)
     if unknown:
         raise DatasheetError(f"{folder}/spec/values.csv: rows {unknown} are not in {config.path}")
 
     sources = {}
-    judged = []
+    entries = []
     for row in config.rows:
         if row.bench not in sources:
             sources[row.bench] = bench_source(config, row.bench, root)
             check_source(folder, row.bench, sources[row.bench])
-        found = values.get(row.name, [])
-        printed = {}
-        if row.stretch:
-            for corner in set(row.corners) - {value.corner for value in found}:
-                seen = printed_in_run(folder, row, corner)
-                if isinstance(seen, Value):
-                    found = found + [seen]
-                elif seen:
-                    printed[corner] = seen
-        entry = judge(row, found, pending_reason(pending, config, row), printed)
-        entry.source = sources[row.bench].label
-        if report:
-            agree(entry, report)
-        judged.append(entry)
-    if report:
-        date = report.date
-    else:
-        stamp = (folder / "spec" / "values.csv").stat().st_mtime
-        date = datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
-    return Run(config, folder, report, judged, date)
+        found = row_entry(row, values.get(row.name, []), report)
+        found.source = sources[row.bench].label
+        entries.append(found)
+    return Run(config, folder, report, record, entries, report.date)
 
 
 # CURVES
@@ -720,11 +668,11 @@ def table(runs, corners):
     lines = ["| row | what it is | limit | " + " | ".join(corners) + " | source | met | run |",
              "|---|---|---|" + "---|" * len(corners) + "---|---|---|"]
     for run in runs:
-        for judged in run.judged:
-            about = judged.row.about.replace("|", "\\|")
-            cells = [judged.cells.get(corner, "") for corner in corners]
-            lines.append(f"| {judged.row.name} | {about} | {limit_text(judged.row)} | " + " | ".join(cells)
-                         + f" | {judged.source} | {status_text(judged)} | {run.config.name}, {judged.row.bench} |")
+        for found in run.entries:
+            about = found.row.about.replace("|", "\\|")
+            cells = [found.cells.get(corner, "") for corner in corners]
+            lines.append(f"| {found.row.name} | {about} | {limit_text(found.row)} | " + " | ".join(cells)
+                         + f" | {found.source} | {status_text(found)} | {run.config.name}, {found.row.bench} |")
     return "\n".join(lines) + "\n"
 
 
@@ -746,21 +694,21 @@ def core_table(core):
             raise DatasheetError(f"report.json of {report.name}: no figure {key}")
         lines.append(f"| {label} (`{key}`) | {report.figures[key]:.5g} {unit} |")
     for check in ("drc", "lvs"):
-        entry = report.checks.get(check)
-        if not isinstance(entry, dict) or not entry.get("items"):
+        result = report.checks.get(check)
+        if not isinstance(result, dict) or not result.get("items"):
             raise DatasheetError(f"report.json of {report.name}: no items of check {check}")
-        for item in entry["items"]:
+        for item in result["items"]:
             lines.append(f"| {check.upper()} of {item['name']} | {item['status']}, {item['text']} |")
     return "\n".join(lines) + "\n"
 
 
 def pending_notes(runs):
-    notes = [f"- {judged.row.name}: {judged.pending}" for run in runs for judged in run.judged
-             if judged.pending is not None]
+    notes = [f"- {found.row.name}: {found.pending}" for run in runs for found in run.entries
+             if found.pending is not None]
     if not notes:
         return ""
-    return ("These rows are on the pending list (`signoff/pending`), so they are not met whatever their "
-            "figures read:\n\n" + "\n".join(notes) + "\n\n")
+    return ("These rows are open on the pending list (`signoff/pending`), with the reasons that signoff "
+            "reports:\n\n" + "\n".join(notes) + "\n\n")
 
 
 def row_limit(config, name):
@@ -768,15 +716,20 @@ def row_limit(config, name):
     return row.max if row else None
 
 
-def run_line(run, commit):
-    if run.report is None:
-        return (f"- {run.config.name}: `signoff sim` output in `{run.folder}`, of {run.date}, with no "
-                f"`report.json`, so the met column is judged here from the limits and is no sign-off.")
-    return (f"- {run.config.name}: `signoff run {run.config.path}` of commit {commit}, report of "
-            f"{run.date}, verdict {run.report.verdict} (signoff {run.report.version}), in `{run.folder}`.")
+def run_line(run):
+    return (f"- {run.config.name}: `signoff run {run.config.path}` of {run.record.label} "
+            f"(`{record_path(run.folder)}`), report of {run.date}, verdict {run.report.verdict} "
+            f"(signoff {run.report.version}), in `{run.folder}`.")
 
 
-def write(main, core, commit, out, stamp_run):
+def runs_label(runs):
+    labels = {run.record.label for run in runs}
+    if len(labels) == 1:
+        return labels.pop()
+    return " and ".join(f"{run.record.label} ({run.config.name})" for run in runs)
+
+
+def write(main, core, out):
     out = Path(out)
     corners = [corner["name"] for corner in main.config.corners]
     doc = out.parent
@@ -785,8 +738,7 @@ def write(main, core, commit, out, stamp_run):
     if not (doc / LAYOUT_PICTURE).is_file():
         raise DatasheetError(f"{doc / LAYOUT_PICTURE}: not found (`make picture` makes it)")
 
-    label = "`signoff run`" if main.report else "`signoff sim`"
-    stamp = f"make datasheet, {stamp_run} of commit {commit}"
+    stamp = f"make datasheet, signoff run of {main.record.label}"
     plot_vout(models, doc / "datasheet_vout.png", stamp)
     plot_error(models, row_limit(main.config, "cal_error"), doc / "datasheet_error.png", stamp)
     plot_s11(reflections, row_limit(main.config, "s11"), doc / "datasheet_s11.png", stamp)
@@ -795,30 +747,31 @@ def write(main, core, commit, out, stamp_run):
     text = (
         "<!-- Generated by `make datasheet` (python3 -m lundet.datasheet). Edits are overwritten. -->\n\n"
         "# lundet datasheet\n\n"
-        f"Generated by `make datasheet` from {label} of commit {commit}, "
-        f"{'reports' if main.report else 'runs'} of {main.date}.\n\n"
+        f"Generated by `make datasheet` from `signoff run` of {runs_label(runs)}, reports of {main.date}.\n\n"
         "## Design\n\n" + DESIGN + "\n"
         "## Block diagram\n\n" + DIAGRAM + "\n"
         "## Pins\n\n" + PINS + "\n"
         "## Operation\n\n" + OPERATION + "\n"
         "## Specification\n\n"
         "Every row of the specification is given at each corner where it runs, and a blank cell is a "
-        "corner where it does not. A row with a limit shows its worst figure at each corner, over the "
-        "mismatch samples where there are any. A statistic row shows its statistic and the number of "
-        "samples, and a row without a limit shows its range. Stretch rows are printed and judge "
-        "nothing. The corners are:\n\n"
+        "corner where it does not. Each cell holds the figures that signoff recorded there in `values.csv`, "
+        "as a range over the mismatch samples where there are any, and a statistic row shows its statistic "
+        "and the number of samples. A row that signoff did not measure at a corner reads not measured "
+        "there, whatever its bench printed. The met column is the row's status in signoff's `report.json`, "
+        "with signoff's worst figure where the row is not met. Stretch rows are printed and gate nothing. "
+        "The corners are:\n\n"
         + corner_table(main.config) + "\n"
         + table(runs, corners) + "\n"
         + pending_notes(runs)
         + SOURCES + "\n"
         "## RF core layout\n\n"
-        f"The figures below come from the `signoff run {core.config.path}` above.\n\n"
+        f"The figures below come from the `signoff run {core.config.path}` below.\n\n"
         + core_table(core) + "\n"
         f"![Drawn RF core]({LAYOUT_PICTURE})\n\n"
         "The picture is made by `make picture` from `build/gds/rfcore.gds` and is not redrawn by "
         "`make datasheet`.\n\n"
         "## Curves\n\n"
-        f"The curves come from the {main.config.name} run of commit {commit} ({label}, {main.date}).\n\n"
+        f"The curves come from the {main.config.name} run of {main.record.label} (`signoff run`, {main.date}).\n\n"
         "![VOUT against input power](datasheet_vout.png)\n\n"
         "VOUT against input power at 1, 4 and 6 GHz at each corner, by the channel model of the `model` "
         "bench (VREF plus the residual offset after the trim plus the rise).\n\n"
@@ -831,16 +784,9 @@ def write(main, core, commit, out, stamp_run):
         "|S11| at RFIN against frequency at each corner, from the `s11` bench (the whole channel with the "
         "extracted core). The dotted line is the limit over its band.\n\n"
         "## Runs\n\n"
-        + run_line(main, commit) + "\n" + run_line(core, commit) + "\n")
+        + run_line(main) + "\n" + run_line(core) + "\n")
     out.write_text(text)
     return text
-
-
-def head_commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if result.returncode != 0:
-        raise DatasheetError(f"git rev-parse failed: {result.stderr.strip()}")
-    return result.stdout.strip()
 
 
 def main(argv=None):
@@ -849,19 +795,13 @@ def main(argv=None):
     parser.add_argument("--core", default="build/signoff/lundet_core", help="output folder of the core's run")
     parser.add_argument("--config", default="signoff/lundet.toml")
     parser.add_argument("--core-config", default="signoff/lundet_core.toml")
-    parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--commit", help="commit of the runs (default: git rev-parse --short HEAD)")
     parser.add_argument("--out", default=str(DATASHEET))
-    parser.add_argument("--sim", action="store_true",
-                        help="the --run folder holds `signoff sim` output without report.json")
     args = parser.parse_args(argv)
 
     try:
-        commit = args.commit or head_commit()
-        pending = read_pending(args.pending)
-        main_run = read_run(load_config(args.config), args.run, pending, with_report=not args.sim)
-        core_run = read_run(load_config(args.core_config), args.core, pending)
-        write(main_run, core_run, commit, args.out, "signoff sim" if args.sim else "signoff run")
+        main_run = read_run(load_config(args.config), args.run)
+        core_run = read_run(load_config(args.core_config), args.core)
+        write(main_run, core_run, args.out)
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,8 @@
+import hashlib
 import json
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,51 +12,100 @@ from lundet.datasheet import DatasheetError
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 ROOT = Path(__file__).parent.parent
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
 
 def demo_config():
     return datasheet.load_config(CASES / "demo.toml", root=CASES)
 
 
-def run_folder(tmp_path, values=None, report=True):
+def write_record(folder, commit=COMMIT, tree="dirty"):
+    datasheet.record_path(folder).write_text(f"commit {commit}\ntree {tree}\n")
+
+
+def run_folder(tmp_path, values=None, report=True, record=True):
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
     (folder / "spec" / "values.csv").write_text(values if values is not None
                                                 else (CASES / "values.csv").read_text())
+    if record:
+        write_record(folder)
     if report:
         shutil.copy(CASES / "report.json", folder / "report.json")
     return folder
 
 
-def judged_rows(tmp_path, **options):
-    config = demo_config()
-    pending = datasheet.read_pending(CASES / "pending")
-    run = datasheet.read_run(config, run_folder(tmp_path, **options), pending, root=CASES)
-    return {judged.row.name: judged for judged in run.judged}
+def edit_report(folder, change):
+    report = json.loads((folder / "report.json").read_text())
+    change(report)
+    (folder / "report.json").write_text(json.dumps(report))
+
+
+def entries(tmp_path, **options):
+    run = datasheet.read_run(demo_config(), run_folder(tmp_path, **options), root=CASES)
+    return {found.row.name: found for found in run.entries}
 
 
 # TABLE CELLS
 
 def test_rows_in_signoff_order():
     names = [row.name for row in demo_config().rows]
-    assert names == ["gain", "noise", "rise", "offset_sigma", "offset", "error", "error_wide", "tap"]
+    assert names == ["gain", "noise", "rise", "offset_sigma", "offset", "error", "error_wide", "error_deep",
+                     "settle", "tap"]
 
 
 def test_table_cells(tmp_path):
-    rows = judged_rows(tmp_path)
-    cells = {name: (judged.cells, datasheet.status_text(judged)) for name, judged in rows.items()}
+    rows = entries(tmp_path)
+    cells = {name: (found.cells, datasheet.status_text(found)) for name, found in rows.items()}
     assert cells["gain"] == ({"tt": "9.5", "slow": "9.8"}, "met")
     assert cells["noise"] == ({"tt": "4.1", "slow": "6.2"}, "**not met**, 6.2 mV at slow")
     assert cells["rise"] == ({"tt": "14.5", "slow": "13.25"}, "met")
     assert cells["offset_sigma"] == ({"tt": "0.62 (sigma of 3)"}, "met")
-    assert cells["offset"] == ({"tt": "-2.5 (worst of 3)", "slow": "-3.5 (worst of 3)"}, "met")
-    assert cells["error"] == ({"tt": "0.2", "slow": "0.3"}, "**not met**, 0.3 dB at slow (pending)")
+    assert cells["offset"] == ({"tt": "-2.5 to 1.5 (3 samples)", "slow": "-3.5 to 3 (3 samples)"}, "met")
+    assert cells["error"] == ({"tt": "0.4", "slow": "0.6"}, "**not met**, 0.6 dB at slow (pending)")
     assert cells["error_wide"] == ({"tt": "0.7", "slow": "1.1"}, "stretch")
-    assert cells["tap"] == ({"tt": "0.45", "slow": "0.51"}, "met")
+    assert cells["tap"] == ({"tt": "0.45 to 0.4501", "slow": "0.51"}, "met")
+
+
+def test_rows_that_signoff_did_not_measure(tmp_path):
+    folder = run_folder(tmp_path)
+    # the bench printed a figure at tt, which signoff left out of values.csv
+    (folder / "spec" / "model" / "tt").mkdir(parents=True)
+    (folder / "spec" / "model" / "tt" / "command.log").write_text("error_deep_db = 3.19\n")
+    rows = {found.row.name: found for found in datasheet.read_run(demo_config(), folder, root=CASES).entries}
+    assert rows["error_deep"].cells == {"tt": "not measured", "slow": "not measured"}
+    assert datasheet.status_text(rows["error_deep"]) == "stretch"
+    assert rows["settle"].cells == {"tt": "not measured", "slow": "not measured"}
+    assert datasheet.status_text(rows["settle"]) == "**not met**, not measured"
+
+
+def test_status_is_the_report_item_whatever_the_values(tmp_path):
+    folder = run_folder(tmp_path)
+
+    def swap(report):
+        for item in report["checks"]["spec"]["items"]:
+            if item["name"] in ("gain", "noise"):
+                item["status"] = {"pass": "fail", "fail": "pass"}[item["status"]]
+
+    edit_report(folder, swap)
+    rows = {found.row.name: found for found in datasheet.read_run(demo_config(), folder, root=CASES).entries}
+    assert datasheet.status_text(rows["gain"]) == "**not met**, 9.8 dB at slow"
+    assert datasheet.status_text(rows["noise"]) == "met"
+
+
+def test_worst_figure_and_place_come_from_the_report(tmp_path):
+    folder = run_folder(tmp_path)
+
+    def move(report):
+        report["figures"]["spec.noise"] = 4.1
+
+    edit_report(folder, move)
+    rows = {found.row.name: found for found in datasheet.read_run(demo_config(), folder, root=CASES).entries}
+    assert datasheet.status_text(rows["noise"]) == "**not met**, 4.1 mV at tt"
 
 
 def test_limits_and_sources(tmp_path):
-    rows = judged_rows(tmp_path)
+    rows = entries(tmp_path)
     assert datasheet.limit_text(rows["gain"].row) == "at most 10 dB"
     assert datasheet.limit_text(rows["rise"].row) == "at least 12 mV"
     assert datasheet.limit_text(rows["offset"].row) == "-8 to 8 mV"
@@ -62,34 +114,16 @@ def test_limits_and_sources(tmp_path):
     assert rows["error"].source == "model, extracted core"
 
 
-def test_row_not_measured_at_one_of_its_corners_is_not_met():
-    row = demo_config().rows[0]
-    judged = datasheet.judge(row, [datasheet.Value("tt", 9.5)])
-    assert judged.cells == {"tt": "9.5", "slow": "not measured"}
-    assert judged.status == "not met"
-
-
-# WORST FIGURE
-
-@pytest.mark.parametrize("limits, values, expected", [
-    ({"max": 10}, [9.5, 9.8], 9.8),
-    ({"min": 12}, [14.5, 13.25], 13.25),
-    ({"min": -8, "max": 8}, [-3.5, 3.0], -3.5),
-    ({"min": -8, "max": 8}, [-9.0, 8.5], -9.0),
-])
-@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
-def test_worst_in_either_order(limits, values, expected, order):
-    row = datasheet.Row(name="row", figure="bench.figure", corners=["tt", "slow"], **limits)
-    found = [datasheet.Value(corner, value) for corner, value in zip(["tt", "slow"], values)][::order]
-    judged = datasheet.judge(row, found)
-    assert judged.figure == expected
-    assert datasheet.worst(row, values[::order]) == expected
-
-
-def test_lone_max_met_only_by_a_negative_figure_fails():
-    row = datasheet.Row(name="failures", figure="logic.failures", max=0, corners=["tt"])
-    assert datasheet.judge(row, [datasheet.Value("tt", -1.0)]).status == "not met"
-    assert datasheet.judge(row, [datasheet.Value("tt", 0.0)]).status == "met"
+def test_places_with_conditions_and_statistics_are_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    'offset,"fast vdd=1.08, 3sigma of 2 samples",-1.5,mV,schematic\n'
+                    'offset,"fast vdd=1.08, 3sigma of 2 samples",2.5,mV,schematic\n'
+                    "step,fast vdd=1.08 sample 2,3.25,mV,layout\n")
+    values = datasheet.read_values(path)
+    assert [(value.corner, value.statistic, value.count) for value in values["offset"]] == [("fast", "3sigma", 2)] * 2
+    assert datasheet.corner_cell(values["offset"]) == "-1.5 to 2.5 (3sigma of 2)"
+    assert (values["step"][0].corner, values["step"][0].sample) == ("fast", 2)
 
 
 # SOURCES OF THE PROJECT'S BENCHES
@@ -104,12 +138,19 @@ def test_project_bench_sources(bench, label):
     assert datasheet.bench_source(config, bench, root=ROOT).label == label
 
 
+def test_nested_includes_are_read():
+    config = datasheet.load_config(ROOT / "crossings" / "lundet.toml", root=ROOT)
+    assert [corner["name"] for corner in config.corners][-2:] == ["ss_bcs_cold", "ff_wcs_hot"]
+    assert {"s11", "cal_error", "tap_min"} <= {row.name for row in config.rows}
+    assert "model" in config.benches
+
+
 def test_run_folder_that_contradicts_the_source_fails(tmp_path):
     folder = run_folder(tmp_path)
     (folder / "spec" / "amp" / "tt").mkdir(parents=True)
     (folder / "spec" / "amp" / "tt" / "cells.spice").write_text("* The cells of bench amp\n* rfcore\n")
     with pytest.raises(DatasheetError, match="extracted cells"):
-        datasheet.read_run(demo_config(), folder, {}, root=CASES)
+        datasheet.read_run(demo_config(), folder, root=CASES)
 
 
 # BAD INPUT
@@ -150,43 +191,96 @@ def test_model_json_with_a_short_curve_fails(tmp_path):
 
 def test_missing_report_fails(tmp_path):
     with pytest.raises(DatasheetError, match="report.json: not found"):
-        judged_rows(tmp_path, report=False)
+        entries(tmp_path, report=False)
 
 
 def test_report_without_spec_check_fails(tmp_path):
     folder = run_folder(tmp_path)
-    report = json.loads((folder / "report.json").read_text())
-    del report["checks"]["spec"]
-    (folder / "report.json").write_text(json.dumps(report))
+    edit_report(folder, lambda report: report["checks"].pop("spec"))
     with pytest.raises(DatasheetError, match="checks has no spec"):
-        datasheet.read_run(demo_config(), folder, {}, root=CASES)
+        datasheet.read_run(demo_config(), folder, root=CASES)
 
 
-def test_report_that_disagrees_with_values_fails(tmp_path):
+def test_report_without_an_item_for_a_row_fails(tmp_path):
     folder = run_folder(tmp_path)
-    report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["items"][0]["status"] = "fail"
-    (folder / "report.json").write_text(json.dumps(report))
-    with pytest.raises(DatasheetError, match="row gain is fail, values.csv gives met"):
-        datasheet.read_run(demo_config(), folder, {}, root=CASES)
+    edit_report(folder, lambda report: report["checks"]["spec"]["items"].pop(0))
+    with pytest.raises(DatasheetError, match="no spec item for row gain"):
+        datasheet.read_run(demo_config(), folder, root=CASES)
 
 
-def test_report_that_disagrees_on_a_stretch_row_fails(tmp_path):
+def test_report_and_values_of_different_runs_fail(tmp_path):
     folder = run_folder(tmp_path)
-    report = json.loads((folder / "report.json").read_text())
-    report["checks"]["spec"]["notes"] = ["stretch row error_wide, met on the schematic: 1.1 dB (at most 0.5)"]
-    (folder / "report.json").write_text(json.dumps(report))
-    with pytest.raises(DatasheetError, match="stretch row error_wide met, values.csv gives missed"):
-        datasheet.read_run(demo_config(), folder, {}, root=CASES)
+    edit_report(folder, lambda report: report["figures"].pop("spec.rise"))
+    with pytest.raises(DatasheetError, match="row rise has no figure, but values.csv holds 2 values"):
+        datasheet.read_run(demo_config(), folder, root=CASES)
+    folder = run_folder(tmp_path / "other")
+    edit_report(folder, lambda report: report["figures"].update({"spec.rise": 13.5}))
+    with pytest.raises(DatasheetError, match="figure 13.5 of row rise is not among"):
+        datasheet.read_run(demo_config(), folder, root=CASES)
 
 
 def test_command_reports_a_missing_run(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
-    code = datasheet.main(["--run", str(tmp_path / "none"), "--commit", "abc1234",
-                           "--out", str(tmp_path / "datasheet.md")])
+    code = datasheet.main(["--run", str(tmp_path / "none"), "--out", str(tmp_path / "datasheet.md")])
     assert code == 1
     assert "run folder not found" in capsys.readouterr().err
     assert not (tmp_path / "datasheet.md").exists()
+
+
+# RUN RECORD
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(DatasheetError, match=r"run.commit: not found; `make signoff` records"):
+        entries(tmp_path, record=False)
+
+
+@pytest.mark.parametrize("text", ["commit abc1234\ntree clean\n", f"commit {COMMIT}\n",
+                                  f"commit {COMMIT}\ntree tidy\n", ""])
+def test_garbled_record_fails(tmp_path, text):
+    folder = run_folder(tmp_path)
+    datasheet.record_path(folder).write_text(text)
+    with pytest.raises(DatasheetError, match="expected the lines 'commit"):
+        datasheet.read_run(demo_config(), folder, root=CASES)
+
+
+def test_record_newer_than_the_report_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    stamp = (folder / "report.json").stat().st_mtime
+    os.utime(datasheet.record_path(folder), (stamp + 10, stamp + 10))
+    with pytest.raises(DatasheetError, match="is older than .*run.commit, so the recorded run did not finish"):
+        datasheet.read_run(demo_config(), folder, root=CASES)
+
+
+def git(repository, *arguments):
+    return subprocess.run(["git", "-C", str(repository), *arguments], check=True, capture_output=True,
+                          text=True).stdout.strip()
+
+
+@pytest.mark.parametrize("same", [True, False], ids=["same", "edited"])
+def test_clean_record_is_held_to_the_report_inputs(tmp_path, same):
+    repository = tmp_path / "project"
+    (repository / "benches").mkdir(parents=True)
+    (repository / "benches" / "amp.sp").write_text("amplifier\n.end\n")
+    git(repository, "init", "-q")
+    git(repository, "add", ".")
+    git(repository, "-c", "user.name=lundet", "-c", "user.email=lundet@localhost", "commit", "-q", "-m", "Bench")
+    commit = git(repository, "rev-parse", "HEAD")
+    if not same:
+        (repository / "benches" / "amp.sp").write_text("amplifier, edited\n.end\n")
+    digest = hashlib.sha256((repository / "benches" / "amp.sp").read_bytes()).hexdigest()
+
+    folder = run_folder(tmp_path)
+    write_record(folder, commit, "clean")
+    edit_report(folder, lambda report: report["inputs"].update({"benches/amp.sp": digest,
+                                                                "build/gds/rfcore.gds": "0" * 64}))
+    record = datasheet.read_record(folder)
+    report = datasheet.read_report(folder, "demo")
+    if same:
+        datasheet.check_record(record, report, repository)
+        assert record.label == f"commit {commit[:7]}"
+    else:
+        with pytest.raises(DatasheetError, match=f"input benches/amp.sp is not the file of commit {commit[:7]}"):
+            datasheet.check_record(record, report, repository)
 
 
 # WHOLE DATASHEET
@@ -212,14 +306,16 @@ def test_datasheet_from_a_run(tmp_path):
     doc = tmp_path / "doc"
     doc.mkdir()
     (doc / datasheet.LAYOUT_PICTURE).write_bytes(b"")
-    pending = datasheet.read_pending(CASES / "pending")
-    run = datasheet.read_run(demo_config(), folder, pending, root=CASES)
+    run = datasheet.read_run(demo_config(), folder, root=CASES)
 
-    text = datasheet.write(run, run, "abc1234", doc / "datasheet.md", "signoff run")
-    assert "Generated by `make datasheet` from `signoff run` of commit abc1234" in text
+    text = datasheet.write(run, run, doc / "datasheet.md")
+    assert "Generated by `make datasheet` from `signoff run` of commit 0123456 with uncommitted changes" in text
     assert ("| noise | Noise, a max that is missed at slow | at most 5 mV | 4.1 | 6.2 | extracted core "
             "| **not met**, 6.2 mV at slow | demo, amp |") in text
+    assert ("| error_deep | Model error further down, not measured at slow (stretch) | at most 0.5 dB "
+            "| not measured | not measured | model, extracted core | stretch | demo, model |") in text
     assert "- error: the model's error is not accepted yet" in text
+    assert f"of commit 0123456 with uncommitted changes (`{tmp_path / 'run.commit'}`)" in text
     for name in ("datasheet_vout.png", "datasheet_error.png", "datasheet_s11.png"):
         assert (doc / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
 
@@ -228,24 +324,7 @@ def test_datasheet_without_a_model_run_writes_nothing(tmp_path):
     folder = run_folder(tmp_path)
     doc = tmp_path / "doc"
     doc.mkdir()
-    run = datasheet.read_run(demo_config(), folder, {}, root=CASES)
+    run = datasheet.read_run(demo_config(), folder, root=CASES)
     with pytest.raises(DatasheetError, match="model.json: not found"):
-        datasheet.write(run, run, "abc1234", doc / "datasheet.md", "signoff run")
+        datasheet.write(run, run, doc / "datasheet.md")
     assert list(doc.iterdir()) == []
-
-
-def test_stretch_figure_read_from_the_bench_log(tmp_path):
-    row = datasheet.Row(name="reach", figure="model.reach_db", max=0.5, stretch=True,
-                        corners=["tt", "slow", "fast"])
-    for corner, text in (("tt", "gain = 8\nreach_db = 3.19\n"),
-                         ("slow", "reach: unbounded, the low end reaches zero\n"),
-                         ("fast", "reach_db = oops\n")):
-        folder = tmp_path / "spec" / "model" / corner
-        folder.mkdir(parents=True)
-        (folder / "command.log").write_text(text)
-    found = datasheet.printed_in_run(tmp_path, row, "tt")
-    assert (found.corner, found.value) == ("tt", 3.19)
-    assert datasheet.printed_in_run(tmp_path, row, "slow") == "unbounded"
-    assert datasheet.printed_in_run(tmp_path, row, "slow_hot") is None
-    with pytest.raises(DatasheetError):
-        datasheet.printed_in_run(tmp_path, row, "fast")

@@ -58,7 +58,7 @@ name = "error"
 figure = "model.error_db"
 max = 0.5
 unit = "dB"
-about = "Model error, met but pending"
+about = "Model error, missed and pending"
 
 [[spec]]
 name = "error_wide"
@@ -67,3 +67,18 @@ max = 0.5
 unit = "dB"
 stretch = true
 about = "Model error over a wider span, missed (stretch)"
+
+[[spec]]
+name = "error_deep"
+figure = "model.error_deep_db"
+max = 0.5
+unit = "dB"
+stretch = true
+about = "Model error further down, not measured at slow (stretch)"
+
+[[spec]]
+name = "settle"
+figure = "amp.settle_ns"
+max = 300
+unit = "ns"
+about = "Settling, not measured at slow"
