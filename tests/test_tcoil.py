@@ -96,6 +96,9 @@ def test_nodal_analysis_agrees_with_equation_3_5():
 
 # SIZING
 
+# the first cut's schematic load, on which a centred network holds the spread
+FIRST_CUT_AMPLIFIER = tcoil.Amplifier(c_gs=35.8e-15, c_gd=38.85e-15, drain_gain=2.985, drain_pole=6.394e9)
+
 SPREAD_MISS = ("listed miss (signoff/pending, tcoil-spread): on the extracted core's load no network "
                "holds the tap and -15 dB S11 at +-10% passives")
 
@@ -138,18 +141,76 @@ def test_spread_holds_every_corner():
     assert worst[1] >= tcoil.figures(high_c)[1] > tcoil.figures(network)[1]
 
 
+def first_cut():
+    """Network centred on the first cut's schematic load, which holds the spread."""
+    return tcoil.size(tcoil.CHANNEL_R1, FIRST_CUT_AMPLIFIER, tcoil.CHANNEL_R3, 2e-15, 16e-15, target=0.5)
+
+
+def test_first_cut_holds_the_spread():
+    network = first_cut()
+    low, high, s11 = tcoil.figures(network)
+    worst = tcoil.check(network)
+    assert tcoil.TAP_WINDOW[0] <= worst[0] < low and high < worst[1] <= tcoil.TAP_WINDOW[1]
+    assert s11 < worst[2] <= tcoil.S11_LIMIT_DB
+
+
+def test_worst_over_the_spread_is_the_extreme_case():
+    network = first_cut()
+    worst = tcoil.check(network)
+    low_c = replace(network, scale=(0.9, 0.9))
+    high_c = replace(network, scale=(1.1, 1.1))
+    assert worst[0] <= tcoil.figures(low_c)[0] < tcoil.figures(network)[0]
+    assert worst[1] >= tcoil.figures(high_c)[1] > tcoil.figures(network)[1]
+    cases = [tcoil.figures(case) for case in tcoil.spread(network)]
+    assert worst == (min(case[0] for case in cases), max(case[1] for case in cases),
+                     max(case[2] for case in cases))
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "reversed"])
+def test_check_picks_the_worst_in_either_order(monkeypatch, order):
+    # 65 unequal cases, the nominal network and its spread, with each extreme at one end
+    lows = list(np.linspace(0.43, 0.47, 65))
+    highs = list(np.linspace(0.57, 0.53, 65))
+    s11s = list(np.linspace(-15.5, -25.0, 65))
+    cases = list(zip(lows, highs, s11s))[::order]
+    network = first_cut()
+    found = iter(cases)
+    monkeypatch.setattr(tcoil, "figures", lambda case, band=tcoil.BAND: next(found))
+    assert tcoil.check(network) == (pytest.approx(0.43), pytest.approx(0.57), pytest.approx(-15.5))
+    assert next(found, None) is None
+
+
 def test_network_missing_the_tap_is_rejected():
-    network = tcoil.channel()
-    with pytest.raises(tcoil.DesignError, match=r"tap spans .* outside 0.42 to 0.58"):
+    network = first_cut()
+    tcoil.check(network)
+    pattern = r"tap spans (?P<low>[\d.]+) to (?P<high>[\d.]+) .* outside 0.42 to 0.58"
+    with pytest.raises(tcoil.DesignError, match=pattern) as small:
         tcoil.check(replace(network, c=0.8 * network.c))
-    with pytest.raises(tcoil.DesignError, match="tap spans"):
+    low, high = map(float, re.search(pattern, str(small.value)).groups())
+    assert low < tcoil.TAP_WINDOW[0] and high < tcoil.TAP_WINDOW[1]
+    with pytest.raises(tcoil.DesignError, match=pattern) as large:
         tcoil.check(replace(network, c=1.3 * network.c))
+    low, high = map(float, re.search(pattern, str(large.value)).groups())
+    assert low > tcoil.TAP_WINDOW[0] and high > tcoil.TAP_WINDOW[1]
 
 
 def test_network_missing_s11_is_rejected():
-    # the first cut's schematic load, on which a centred network holds the spread
-    amplifier = tcoil.Amplifier(c_gs=35.8e-15, c_gd=38.85e-15, drain_gain=2.985, drain_pole=6.394e9)
-    centred = tcoil.size(tcoil.CHANNEL_R1, amplifier, tcoil.CHANNEL_R3, 2e-15, 16e-15, target=0.5)
+    centred = first_cut()
+    network = replace(centred, l=1.5 * centred.l)
+    low, high, s11 = tcoil.figures(network)
+    assert 0.45 < low and high < 0.55 and s11 > -15.0
+    with pytest.raises(tcoil.DesignError, match=r"\|S11\| reaches -1[0-4]\.\d dB"):
+        tcoil.check(network)
+
+
+CHANNEL_LOAD_MISS = ("listed miss (signoff/pending, tcoil-spread): on the extracted core's load the network "
+                     "centred on 0.5 already reaches -11.0 dB S11 over the +-10% spread, so size() refuses it")
+
+
+@pytest.mark.xfail(strict=True, raises=tcoil.DesignError, reason=CHANNEL_LOAD_MISS)
+def test_network_missing_s11_on_the_channel_load_is_rejected():
+    centred = tcoil.size(tcoil.CHANNEL_R1, tcoil.CHANNEL_AMPLIFIER, tcoil.CHANNEL_R3,
+                         tcoil.CHANNEL_C_IN, tcoil.CHANNEL_C_B, target=0.5)
     network = replace(centred, l=1.5 * centred.l)
     low, high, s11 = tcoil.figures(network)
     assert 0.45 < low and high < 0.55 and s11 > -15.0
