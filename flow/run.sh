@@ -14,8 +14,11 @@ fail() {
   exit 1
 }
 
-# Yosys's abc can hang where TERM is unset and TMPDIR is long, as under signoff.
-export TMPDIR=/tmp
+# Yosys's abc can hang where TERM is unset and TMPDIR is long, as under signoff, so the flow gets
+# a short scratch folder of its own.
+TMPDIR=$(mktemp -d /tmp/flow.XXXXXX) || fail "no scratch folder under /tmp"
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
 
 # STOCK FLOW TO THE ROUTED DESIGN
 # The final report stage writes 6_final.odb and the extracted 6_final.spef. Metal fill and the

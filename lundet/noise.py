@@ -121,10 +121,11 @@ def contributions(frequency, spectra, fmin=1.0):
     per_device = {name: averaged_variance(frequency, density, fmin=fmin)
                   for name, density in devices(spectra).items()}
     total = sum(per_device.values())
-    if TOTAL in spectra:
-        reported = averaged_variance(frequency, spectra[TOTAL], fmin=fmin)
-        if not np.isclose(total, reported, rtol=0.01, atol=0.0):
-            raise NoiseError(f"device variances add to {total:.4g} V^2, ngspice's total is {reported:.4g}")
+    if TOTAL not in spectra:
+        raise NoiseError(f"the record holds no {TOTAL}, so the devices cannot be checked against ngspice's total")
+    reported = averaged_variance(frequency, spectra[TOTAL], fmin=fmin)
+    if not np.isclose(total, reported, rtol=0.01, atol=0.0):
+        raise NoiseError(f"device variances add to {total:.4g} V^2, ngspice's total is {reported:.4g}")
     if total <= 0:
         raise NoiseError("total noise variance is zero")
     per_block = {}

@@ -6,11 +6,13 @@ from lundet import noise
 FREQUENCY = np.logspace(0, 9, 1801)
 
 
-def write_record(path, vectors, total=None):
+def write_record(path, vectors, total=None, with_total=True):
     """A file shaped as ngspice's `wrdata FILE all` with `wr_vecnames` set."""
     if total is None:
         total = np.sqrt(sum(values ** 2 for name, values in vectors.items() if name in DEVICES))
     columns = {"frequency": FREQUENCY, "inoise_spectrum": total * 1e4, "onoise_spectrum": total}
+    if not with_total:
+        del columns["onoise_spectrum"]
     columns.update(vectors)
     header = " ".join(f"frequency {name}" for name in columns)
     rows = [" ".join(f"{f:.10e} {values[k]:.10e}" for values in columns.values())
@@ -83,6 +85,17 @@ def test_total_that_disagrees_fails(tmp_path):
     record = write_record(tmp_path / "n.txt", {PAIR: white(1e-7)}, total=white(2e-7))
     with pytest.raises(noise.NoiseError, match="add to"):
         noise.contributions(*noise.read_spectra(record))
+
+
+def test_record_without_the_total_fails(tmp_path, capsys):
+    record = write_record(tmp_path / "noise_devices.txt", {PAIR: white(1e-7)}, with_total=False)
+    frequency, spectra = noise.read_spectra(record)
+    assert noise.TOTAL not in spectra and PAIR in spectra
+    with pytest.raises(noise.NoiseError, match="no onoise_spectrum"):
+        noise.contributions(frequency, spectra)
+    assert noise.main(["--dir", str(tmp_path)]) == 1
+    assert "no onoise_spectrum" in capsys.readouterr().err
+    assert not (tmp_path / "contributors.md").exists()
 
 
 def test_missing_record_fails(tmp_path):
