@@ -59,11 +59,11 @@ signoff: setup all layout
 test: pytest signoff
 
 # CHANNEL AT TT: POWER-UP, SEARCH, SWEEP AT 4 GHZ
-demo: setup all
+demo: setup all layout
 	$(PYTHON) -m lundet.demo
 
 # DETECTOR-PATH NOISE, 10 US AVERAGE, WITH ITS CONTRIBUTORS
-noise: setup
+noise: setup layout
 	@for corner in tt slow_hot; do \
 	  signoff sim signoff/lundet.toml noise --corner $$corner --out build/noise/$$corner || exit 1; \
 	  cp build/noise/$$corner/spec/noise/$$corner/contributors.md build/noise/contributors_$$corner.md || exit 1; \
