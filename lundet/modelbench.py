@@ -117,83 +117,111 @@ def finite(values):
     return [float(v) if np.isfinite(v) else None for v in values]
 
 
-def report(channel, blocks, measured):
-    """The model's figures, as 'name = number' lines, and a record for the datasheet."""
+def report(channel, blocks):
+    """Figures of the block runs alone, as 'name = number' lines, and a record for the datasheet."""
     errors = model.channel_errors(channel)
+    framed = model.channel_errors(channel, starts=model.FRAME_STARTS)
     quiet = model.channel_errors(channel, noise=False)
     errors_32 = model.channel_errors(channel, span=model.SPAN_32_DBM, below=True)
     cal_error, cal_at = model.worst(errors)
+    frame_error, frame_at = model.worst(framed)
     quiet_error, quiet_at = model.worst(quiet)
     cal_error_32, _ = model.worst(errors_32)
     if not np.isfinite(cal_error):
         raise model.ModelError(f"3 sigma of the noise exceeds the signal at {cal_at / 1e9:g} GHz")
-    match = model.match(channel, np.array(MATCH_DBM), measured)
     code, residual = channel.trim()
     sigma_reading = channel.sigma(model.READING)
-    sigma_cal = channel.sigma(model.CALIBRATION)
     rise_26 = {f: channel.rise(f, -26.0) for f in model.FREQUENCIES}
+    transfer = {f: channel.transfer_at(f) for f in model.FREQUENCIES}
+    starts_us = {name: f"{1e6 * start:g}" for name, start in
+                 zip(("reading", "low", "high"), model.FRAME_STARTS)}
 
-    lines = [
-        f"cal_error_db = {cal_error:.4f}",
-        f"cal_error_at_ghz = {cal_at / 1e9:g}",
+    lines = [f"cal_error_db = {cal_error:.4f}", f"cal_error_at_ghz = {cal_at / 1e9:g}"]
+    if np.isfinite(frame_error):
+        lines.append(f"cal_error_frame_db = {frame_error:.4f}")
+        lines.append(f"cal_error_frame_at_ghz = {frame_at / 1e9:g}")
+    else:
+        lines.append("cal_error_frame: unbounded, the low end of the calibrated estimate reaches zero power")
+    lines += [
         f"cal_error_noiseless_db = {quiet_error:.4f}",
         f"cal_error_noiseless_at_ghz = {quiet_at / 1e9:g}",
-        f"match_db = {match:.4f}",
         f"reading_average_us = {1e6 * model.READING:g}",
-        f"calibration_average_us = {1e6 * model.CALIBRATION:g}",
+        f"frame_us = {1e6 * model.FRAME:g}",
+        f"frame_low_start_us = {starts_us['low']}",
+        f"frame_reading_start_us = {starts_us['reading']}",
+        f"frame_high_start_us = {starts_us['high']}",
+        f"schedule: the reading and both calibration readings are {1e6 * model.READING:g} us averages, "
+        f"with independent noise in cal_error, and starting at {starts_us['low']} (low), "
+        f"{starts_us['reading']} (reading) and {starts_us['high']} us (high) of one "
+        f"{1e6 * model.FRAME:g} us frame in cal_error_frame",
+    ]
+    for f in model.FREQUENCIES:
+        lines.append(f"t_{f / 1e9:g}ghz = {transfer[f]:.4f}")
+    lines += [
+        f"t_spread = {max(transfer.values()) / min(transfer.values()):.4f}",
         f"gain = {channel.gain:.4f}",
         f"fit_misfit_pct = {100 * blocks['misfit']:.3f}",
         f"detector_drift_pct = {100 * blocks['drift']:.3f}",
-        f"check_drift_pct = {100 * blocks['check_drift']:.3f}",
         f"compression_pct = {100 * (1 - channel.rise(4e9, -10.0) / (10 * channel.rise(4e9, -20.0))):.3f}",
         f"step_mv = {1e3 * channel.step:.4f}",
         f"offset_pretrim_mv = {1e3 * (channel.output_at_reset - channel.vref):.3f}",
         f"trim_code = {code}",
         f"offset_mv = {1e3 * residual:.4f}",
         f"sigma_reading_mv = {1e3 * sigma_reading:.5f}",
-        f"sigma_calibration_mv = {1e3 * sigma_cal:.5f}",
     ]
     if np.isfinite(cal_error_32):
         lines.append(f"cal_error_32_db = {cal_error_32:.4f}")
     else:
         lines.append("cal_error_32: unbounded, the low end of the calibrated estimate reaches zero power")
     for f in model.FREQUENCIES:
-        ghz = f"{f / 1e9:g}ghz"
-        lines.append(f"rise_m26dbm_{ghz}_mv = {1e3 * rise_26[f]:.4f}")
-
-    # one reading's noise over the -26 dBm rise, on transistors at 4 GHz and by the model at 6 GHz
-    sigma_1khz = channel.sigma(model.READING, fmin=1e3)
-    lines.append(f"rise_m26dbm_transistors_mv = {1e3 * measured[0]:.4f}")
-    lines.append(f"three_sigma_1hz_pct = {300 * sigma_reading / measured[0]:.3f}")
-    lines.append(f"three_sigma_1khz_pct = {300 * sigma_1khz / measured[0]:.3f}")
+        lines.append(f"rise_m26dbm_{f / 1e9:g}ghz_mv = {1e3 * rise_26[f]:.4f}")
     lines.append(f"three_sigma_1hz_6ghz_pct = {300 * sigma_reading / rise_26[6e9]:.3f}")
-    for p, rise in zip(MATCH_DBM, measured):
-        lines.append(f"check {p:g} dBm: transistors {1e3 * rise:.3f} mV, model "
-                     f"{1e3 * float(channel.rise(4e9, p)):.3f} mV")
     for f in model.FREQUENCIES:
-        row = " ".join(f"{e:.3f}" for e in errors[f])
-        lines.append(f"calibrated error at {f / 1e9:g} GHz, -26 to -10 dBm: {row}")
+        lines.append(f"calibrated error at {f / 1e9:g} GHz, -26 to -10 dBm: "
+                     + " ".join(f"{e:.3f}" for e in errors[f]))
+    for f in model.FREQUENCIES:
+        lines.append(f"calibrated error in one frame at {f / 1e9:g} GHz, -26 to -10 dBm: "
+                     + " ".join(f"{e:.3f}" for e in framed[f]))
 
+    power = np.arange(-32.0, -9.5, 1.0)
+    framed_32 = model.channel_errors(channel, span=model.SPAN_32_DBM, below=True, starts=model.FRAME_STARTS)
+    quiet_32 = model.channel_errors(channel, span=model.SPAN_32_DBM, noise=False, below=True)
     curves = {
-        "power_dbm": list(np.arange(-32.0, -9.5, 1.0)),
-        "rise_v": {f"{f / 1e9:g}": [float(channel.rise(f, p, below=True))
-                                    for p in np.arange(-32.0, -9.5, 1.0)]
+        "power_dbm": list(power),
+        "rise_v": {f"{f / 1e9:g}": [float(channel.rise(f, p, below=True)) for p in power]
                    for f in model.FREQUENCIES},
         "error_db": {f"{f / 1e9:g}": finite(errors_32[f]) for f in model.FREQUENCIES},
-        "error_noiseless_db": {f"{f / 1e9:g}": finite(model.channel_errors(channel, model.SPAN_32_DBM,
-                                                                             False, True)[f])
-                               for f in model.FREQUENCIES},
+        "error_noiseless_db": {f"{f / 1e9:g}": finite(quiet_32[f]) for f in model.FREQUENCIES},
+        "error_frame_db": {f"{f / 1e9:g}": finite(framed_32[f]) for f in model.FREQUENCIES},
         "vref_v": channel.vref, "offset_v": residual,
     }
     return lines, curves
+
+
+def check_report(channel, measured, drift):
+    """Figures that need the check on transistors: its match, and one reading's noise over its rise."""
+    sigma_reading = channel.sigma(model.READING)
+    sigma_1khz = channel.sigma(model.READING, fmin=1e3)
+    lines = [
+        f"match_db = {model.match(channel, np.array(MATCH_DBM), measured):.4f}",
+        f"check_drift_pct = {100 * drift:.3f}",
+        f"rise_m26dbm_transistors_mv = {1e3 * measured[0]:.4f}",
+        f"three_sigma_1hz_pct = {300 * sigma_reading / measured[0]:.3f}",
+        f"three_sigma_1khz_pct = {300 * sigma_1khz / measured[0]:.3f}",
+    ]
+    for p, rise in zip(MATCH_DBM, measured):
+        lines.append(f"check {p:g} dBm: transistors {1e3 * rise:.3f} mV, model "
+                     f"{1e3 * float(channel.rise(4e9, p)):.3f} mV")
+    return lines
 
 
 def main():
     try:
         header, netlist, folder = blockruns.environment()
         channel, blocks = build(folder, header, netlist)
-        measured, blocks["check_drift"] = transistor_check(folder, header, netlist)
-        lines, curves = report(channel, blocks, measured)
+        lines, curves = report(channel, blocks)
+        measured, drift = transistor_check(folder, header, netlist)
+        lines += check_report(channel, measured, drift)
     except (RunError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
