@@ -3,10 +3,9 @@ lundet core_s11: input match of the RF core alone, lumped inductor, 50 ohm port
 
 VDD vdd 0 {vdd}
 XL rfin b inductor
-XCORE rfin b ibcs vb itail sd sr vdd 0 rfcore
+XCORE rfin b vb itail sd sr vdd 0 rfcore
 
 * BIAS FROM THE BENCH
-IBCS vdd ibcs 50u
 ITAIL vdd itail 10u
 VB vb 0 0.76
 RSD sd 0 1g

@@ -2,12 +2,11 @@ output amplifier loop gain, Middlebrook double injection at the op-amp output
 .include cells/bias_ref.spice
 
 VDD vdd 0 {vdd}
-Xbias ibcs itail ioa idac vb vcm vdd 0 bias_ref
+Xbias itail ioa idac vb vcm vdd 0 bias_ref
 
 * BIAS LOADS
-XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u
 XMtail itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4
-XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25
+XMdac idac idac vdd vdd sg13_lv_pmos w=12.75u l=50u ng=17
 XCvb vb 0 cparasitic c=50f
 
 * DETECTOR NODES

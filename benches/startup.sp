@@ -6,19 +6,21 @@ bias start-up from a 10 us supply ramp, judged against the live operating point
 Vsupply supply 0 dc {vdd} pwl(0 0 10u {vdd})
 Rsupply supply vdd 2
 
-Xbias ibcs itail ioa idac vb vcm vdd 0 bias_ref
+Xbias itail ioa idac vb vcm vdd 0 bias_ref
 
 * NEXT STAGES
-XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u        ; cs_amp bias device
 XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:4
 XMtail sd itail 0 0 sg13_lv_nmos w=96u l=6u ng=16
-XMpair vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4      ; MD2
-XMpairb vdd vb sd 0 sg13_lv_nmos w=12u l=0.75u ng=4     ; MD1 through Rg
+XMpair vdd vb sd 0 sg13_lv_nmos w=6u l=0.75u ng=2      ; MD2
+XMpairb vdd vb sd 0 sg13_lv_nmos w=18u l=0.75u ng=6     ; MD1 through Rg
+XMrep vdd vb sr 0 sg13_lv_nmos w=48u l=0.75u ng=16      ; MR1 and MR2
+XMtailr sr itail 0 0 sg13_lv_nmos w=192u l=6u ng=32
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2  ; op-amp bias diode
-XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25 ; trim DAC reference
+XMdac idac idac vdd vdd sg13_lv_pmos w=12.75u l=50u ng=17 ; trim DAC reference
 XCvb vb 0 cparasitic c=50f
 XCvcm vcm 0 cparasitic c=50f
 XCsd sd 0 cap_cmim w=20u l=20u
+XCsr sr 0 cap_cmim w=20u l=20u
 
 * REFERENCE
 * Seeding the live state lets the op find the beta multiplier's working

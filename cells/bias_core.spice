@@ -1,4 +1,4 @@
-.subckt bias_core IBCS ITAIL IOA IDAC VB VCM LEVEL TAP FORCE OTATAIL PBIAS VDD VSS
+.subckt bias_core ITAIL IOA IDAC VB VCM LEVEL TAP FORCE OTATAIL PBIAS VDD VSS
 
 * BETA MULTIPLIER
 * The short device's threshold is about 0.2 V above the long one's, and that
@@ -20,8 +20,7 @@ XMsense kick nbias VSS VSS sg13_lv_nmos w=1u l=1u
 XMkick pbias kick VSS VSS sg13_lv_nmos w=1u l=1u
 
 * SOURCED OUTPUTS
-XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=6u l=2u ng=3     ; 7.3 uA, 1:4 in det_core
-XMcs IBCS pbias VDD VDD sg13_lv_pmos w=42u l=2u ng=21      ; 50 uA
+XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=7u l=2u ng=3     ; 8.5 uA, 1:4 in det_core
 
 * VCM AND LEVEL DIVIDER
 * VCM is VDD/3 with a Thevenin resistance of 60k || 30k = 20 kohm. The level

@@ -2,10 +2,10 @@
 
 * RF PATH
 XL RFIN B inductor
-XCORE RFIN B IBCS VB ITAIL SD SR VDD VSS rfcore
+XCORE RFIN B VB ITAIL SD SR VDD VSS rfcore
 
 * BIAS
-XBIAS IBCS ITAIL IOA IDAC VB VREF VDD VSS bias_ref
+XBIAS ITAIL IOA IDAC VB VREF VDD VSS bias_ref
 
 * OUTPUT AMPLIFIER
 XFB SD SR INP INN VOUT VREF VSS fbnet
@@ -23,7 +23,6 @@ XWINP INP VSS cparasitic c=5f
 XWINN INN VSS cparasitic c=8f          ; DAC output wiring
 XWOUT VOUT VSS cparasitic c=20f
 XWREF VREF VSS cparasitic c=20f        ; reference runs to the comparator and the pin
-XWIBCS IBCS VSS cparasitic c=10f
 XWITAIL ITAIL VSS cparasitic c=10f
 XWIOA IOA VSS cparasitic c=10f
 XWIDAC IDAC VSS cparasitic c=10f

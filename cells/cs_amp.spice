@@ -1,16 +1,28 @@
-.subckt cs_amp A OUT IBCS VBCS VDD VSS
+.subckt cs_amp A OUT VBCS VDD VSS
 
 * AMPLIFIER
-* Width and current scaled up together, with RL cut in proportion, keep the DC drop and lift the
-* pole at D. The larger Miller load at A takes a larger T-coil bridge, which narrows the tap's
-* spread over the corners. XMB's narrower finger has the higher threshold, so XM1 draws about
-* 53 times IBCS rather than 48.
-XM1 OUT A VSS VSS sg13_lv_nmos w=79.2u l=0.13u ng=24    ; 48 times XMB's width, 2.6 mA; 3.3 um fingers halve the drain strips on D
-XRL VDD OUT VSS rppd w=8u l=8.326u                      ; 278 ohm, OUT at 0.48 V at tt and 0.27 V at slow
+XM1 OUT A VSS VSS sg13_lv_nmos w=79.2u l=0.13u ng=24    ; 2.1 mA at tt, 3.3 um fingers halve the drain strips on D
+XRL VDD OUT VSS rppd w=8u l=8.326u                      ; 279 ohm
 
-* BIAS
-XMB IBCS IBCS VSS VSS sg13_lv_nmos w=1.65u l=0.13u      ; half a finger of XM1, 50 uA
-XRB IBCS VBCS VSS rppd w=0.5u l=3.6u                    ; 2 kohm and 1 pF keep RF out of the bias line
+* REPLICA BIAS
+* Two fingers of XM1 under twelve units of RL, diode connected. XM1's drain then sits at the
+* same Vgs as its gate, so the mirror holds 12:1 at equal Vds, D stays a threshold above
+* XM1's Vdsat at every corner, and the drop on RL is VDD - Vgs without a loop. The load is
+* drawn as units identical to RL because each rppd head adds its own resistance.
+XMB VG VG VSS VSS sg13_lv_nmos w=6.6u l=0.13u ng=2
+XRLB1 VDD RB1 VSS rppd w=8u l=8.326u
+XRLB2 RB1 RB2 VSS rppd w=8u l=8.326u
+XRLB3 RB2 RB3 VSS rppd w=8u l=8.326u
+XRLB4 RB3 RB4 VSS rppd w=8u l=8.326u
+XRLB5 RB4 RB5 VSS rppd w=8u l=8.326u
+XRLB6 RB5 RB6 VSS rppd w=8u l=8.326u
+XRLB7 RB6 RB7 VSS rppd w=8u l=8.326u
+XRLB8 RB7 RB8 VSS rppd w=8u l=8.326u
+XRLB9 RB8 RB9 VSS rppd w=8u l=8.326u
+XRLB10 RB9 RB10 VSS rppd w=8u l=8.326u
+XRLB11 RB10 RB11 VSS rppd w=8u l=8.326u
+XRLB12 RB11 VG VSS rppd w=8u l=8.326u
+XRB VG VBCS VSS rppd w=0.5u l=3.6u                      ; 2 kohm and 1 pF keep RF out of the replica
 XCDEC VBCS VSS cap_cmim w=25.8u l=25.8u
 
 .ends cs_amp

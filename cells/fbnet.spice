@@ -3,9 +3,9 @@
 * INPUT RESISTORS
 * Every resistor is built of the same 10 kohm rppd unit, so the two gain
 * ratios match and the trim step follows Rf.
-* Rin is 7.5 kohm, two units in parallel then four in parallel, for G = Rf/(Rin + 1/(2gm))
-* near 8. The pair's delta tripled near weak inversion, so G fell to keep -10 dBm in the headroom,
-* and the network's impedance was halved because Rin's thermal noise was a tenth of the total.
+* Rin is 7.5 kohm, two units in parallel then four in parallel, and Rf 50 kohm, for
+* G = Rf/(Rin + 1/(2gm)) near 5.5. G is set by the top of the range: -10 dBm at 1 GHz and the
+* slow corner, where T is highest, must stay under the op-amp's swing.
 XRinp1 SD inp_mid VSS rppd w=1u l=38.65u
 XRinp2 SD inp_mid VSS rppd w=1u l=38.65u
 XRinp3 inp_mid INP VSS rppd w=1u l=38.65u
@@ -20,31 +20,24 @@ XRinn5 inn_mid INN VSS rppd w=1u l=38.65u
 XRinn6 inn_mid INN VSS rppd w=1u l=38.65u
 
 * REFERENCE SIDE
-* 55 kohm here plus the 20 kohm source resistance of VCM makes Rf.
+* 30 kohm here plus the 20 kohm source resistance of VCM makes Rf.
 XRref1 INP ref1 VSS rppd w=1u l=38.65u
 XRref2 ref1 ref2 VSS rppd w=1u l=38.65u
-XRref3 ref2 ref3 VSS rppd w=1u l=38.65u
-XRref4 ref3 ref4 VSS rppd w=1u l=38.65u
-XRref5 ref4 ref5 VSS rppd w=1u l=38.65u
-XRref6 ref5 VCM VSS rppd w=1u l=38.65u
-XRref7 ref5 VCM VSS rppd w=1u l=38.65u
+XRref3 ref2 VCM VSS rppd w=1u l=38.65u
+XRref4 ref2 VCM VSS rppd w=1u l=38.65u
 
 * FEEDBACK SIDE
 XRfb1 INN fb1 VSS rppd w=1u l=38.65u
 XRfb2 fb1 fb2 VSS rppd w=1u l=38.65u
 XRfb3 fb2 fb3 VSS rppd w=1u l=38.65u
 XRfb4 fb3 fb4 VSS rppd w=1u l=38.65u
-XRfb5 fb4 fb5 VSS rppd w=1u l=38.65u
-XRfb6 fb5 fb6 VSS rppd w=1u l=38.65u
-XRfb7 fb6 fb7 VSS rppd w=1u l=38.65u
-XRfb8 fb7 OUT VSS rppd w=1u l=38.65u
-XRfb9 fb7 OUT VSS rppd w=1u l=38.65u
+XRfb5 fb4 OUT VSS rppd w=1u l=38.65u
 
 * LEAD CAPACITORS
 * The op-amp's large input pair puts pF of gate capacitance on INN, which with Rin || Rf took
 * 30 to 40 degrees from the loop at its crossover in block runs. Cf across each Rf cancels that pole. Both sides
 * carry one, so the difference gain rolls off alike, near 5 MHz.
-XCfb INN OUT cap_cmim w=17u l=17u                    ; 0.44 pF
+XCfb INN OUT cap_cmim w=17u l=17u                ; 0.64 pF
 XCref INP VCM cap_cmim w=17u l=17u
 
 * WIRING

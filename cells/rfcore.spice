@@ -1,8 +1,8 @@
-.subckt rfcore RFIN B IBCS VB ITAIL SD SR VDD VSS
+.subckt rfcore RFIN B VB ITAIL SD SR VDD VSS
 
 * STAGES
 XTCOIL RFIN B A VBCS VSS tcoil
-XCS A D IBCS VBCS VDD VSS cs_amp
+XCS A D VBCS VDD VSS cs_amp
 XDET D VB ITAIL SD SR VDD VSS det_core
 
 .ends rfcore

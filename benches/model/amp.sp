@@ -14,7 +14,7 @@ VDD vdd 0 {vdd}
 XFB sd sr inp inn vout vcm 0 fbnet
 XOA inp inn vout ioa vdd 0 opamp
 XDAC c5 c4 c3 c2 c1 c0 done inn idac vdd 0 trim_dac
-XBIAS ibcs itail ioa idac vb vcm vdd 0 bias_ref
+XBIAS itail ioa idac vb vcm vdd 0 bias_ref
 CLOAD vout 0 2p
 
 * PAIR AS ITS THEVENIN SOURCE
@@ -33,7 +33,6 @@ VC0 c0 0 0
 VDONE done 0 {vdd}
 
 * BIAS LOADS
-XMcs ibcs ibcs 0 0 sg13_lv_nmos w=1.65u l=0.13u           ; cs_amp bias device
 XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4      ; det_core mirror
 
 * WIRE LOADS

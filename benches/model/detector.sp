@@ -24,8 +24,8 @@ lundet model, detector: the pair's mean shift against RF amplitude at 4 GHz, and
 
 VDD vdd 0 {vdd}
 XL rfin b inductor
-XCORE rfin b ibcs vb itail sd sr vdd 0 rfcore
-XBIAS ibcs itail ioa idac vb vcm vdd 0 bias_ref
+XCORE rfin b vb itail sd sr vdd 0 rfcore
+XBIAS itail ioa idac vb vcm vdd 0 bias_ref
 
 * NEXT STAGES
 * The op-amp holds INP, INN and OUT at their operating values. Each 1 H choke carries the load
@@ -38,13 +38,12 @@ VINP inp 0 {v_inp}
 VINN inn 0 {v_inn}
 VOUT out 0 {v_out}
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; op-amp bias diode
-XMdac idac idac vdd vdd sg13_lv_pmos w=18.75u l=50u ng=25    ; trim DAC reference
+XMdac idac idac vdd vdd sg13_lv_pmos w=12.75u l=50u ng=17    ; trim DAC reference
 
 * WIRE LOADS
 XWB b 0 cparasitic c=15f
 XWSD sd 0 cparasitic c=8f
 XWSR sr 0 cparasitic c=8f
-XWIBCS ibcs 0 cparasitic c=10f
 XWITAIL itail 0 cparasitic c=10f
 XWVB vb 0 cparasitic c=15f
 XWVCM vcm 0 cparasitic c=20f
