@@ -1,4 +1,4 @@
-lundet power: supply power and output headroom with -10 dBm at 4 GHz
+lundet power: supply power, output headroom and the CS stage's headroom with -10 dBm at 4 and 1 GHz
 .include cells/rfcore.spice
 .include cells/bias_ref.spice
 .include cells/channel.spice
@@ -32,10 +32,29 @@ VENV env 0 PWL(0 0 {t_on} 0 {t_on + t_ramp} {2*v_inc})
 BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
+* VDSAT PROBE
+* One finger of XM1 alone, set to XM1's operating point once it is known, because the drawn
+* core's devices cannot be probed by name.
+XPROBE probe_d probe_g 0 0 sg13_lv_nmos w=3.3u l=0.13u
+VPROBED probe_d 0 0
+VPROBEG probe_g 0 0
+
 .control
+* CS STAGE AT REST
+op
+let d_dc = v(xch.xcore.d)
+let a_dc = v(xch.xcore.a)
+echo "d_dc_v = $&d_dc"
+alter VPROBED dc = $&d_dc
+alter VPROBEG dc = $&a_dc
+op
+let vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
+echo "xm1_vdsat_v = $&vdsat"
+set vdsat = "$&vdsat"
+
 * The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
-save v(vout) i(vdd)
+save v(vout) i(vdd) v(xch.xcore.d)
 
 * supply power and the top of the range at 4 GHz
 tran 6p $&t_end
@@ -51,7 +70,11 @@ alterparam f_rf = 1e9
 reset
 tran 24p $&t_end
 meas tran vout_1g avg v(vout) from=$&t_avg to=$&t_end
+meas tran d_min min v(xch.xcore.d) from=$&t_avg to=$&t_end
 echo "vout_m10dbm_1ghz_v = $&vout_1g"
+echo "d_min_1ghz_v = $&d_min"
+let cs_headroom = 1000*(d_min - $vdsat)
+echo "cs_headroom_mv = $&cs_headroom"
 let top = vout_1g
 if $vout_4ghz > vout_1g
   let top = $vout_4ghz
