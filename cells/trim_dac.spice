@@ -52,11 +52,13 @@ XMi5p D5b D5 VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XMihn HALFb HALF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XMihp HALFb HALF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
-* HALF-SCALE SINK
-* 31.5 units are sunk, so code 32 nets zero while the half-unit source feeds IOUT.
-XMf fix IREF VDD VDD sg13_lv_pmos w=23.25u l=50u ng=31            ; 31 units
+* FIXED SINK
+* 3.5 units are sunk, so code 32 nets 28 units into the summing node during the search. They
+* cancel the output's systematic offset against VREF (about 74 mV, 28 steps), which the reference
+* side's current sets in VCM's 20 kohm, and the search starts near the middle of its range.
+XMf fix IREF VDD VDD sg13_lv_pmos w=2.25u l=50u ng=3              ; 3 units
 XMfh fix IREF VDD VDD sg13_lv_pmos w=0.75u l=100u                 ; half a unit
-XMn1 fix fix VSS VSS sg13_lv_nmos w=2u l=20u                        ; 40 um2, Vgs 0.4 V
+XMn1 fix fix VSS VSS sg13_lv_nmos w=2u l=20u                        ; 40 um2
 XMn3 IOUT fix VSS VSS sg13_lv_nmos w=2u l=20u
 
 * WIRE LOADS
