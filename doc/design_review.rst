@@ -211,9 +211,12 @@ channel model and its bench against the specification, re-ran its decks with lon
        splits 12.7/26.3 uA at tt, and the pair compresses 8% at -10 dBm at tt and 11 to 13.5% at ss and
        -10 C, which leaves -0.24 to -0.28 dB of error at -26 dBm after two-point calibration at slow.
      - serious
-     - All four pair devices at one size (12/0.75 um), so the tail splits evenly. The ``power`` bench
-       prints the compression at -10 dBm against ten times the -20 dBm rise, held by a row of our own.
-     - ``compression`` row at four corners (the ``power`` bench, and the model since milestone 0.3).
+     - All four pair devices at one length (0.75 um), so the split follows the finger counts alone
+       (even at milestone 0.2, three to one from 0.4). The compression at -10 dBm against ten times
+       the -20 dBm rise is printed by the model (``compression``, a stretch row that gates nothing),
+       and the ``cal_error`` row judges its effect.
+     - ``compression`` figure at four corners (the ``power`` bench at milestone 0.2, the model since
+       milestone 0.3), and the ``cal_error`` row.
    * - P4
      - The changed plan counted on MD1's gate capacitance falling from 41.5 to 32 fF. Measured at
        4 GHz the new MD1 loads the CS stage with 46 fF, as the first cut's did.
