@@ -25,4 +25,7 @@ XRLB12 RB11 VG VSS rppd w=8u l=8.326u
 XRB VG VBCS VSS rppd w=0.5u l=3.6u                      ; 2 kohm and 1 pF keep RF out of the replica
 XCDEC VBCS VSS cap_cmim w=25.8u l=25.8u
 
+* SUPPLY DECOUPLING
+XCVDD VDD VSS cap_cmim w=78u l=25.8u     ; 3.1 pF beside XM1 and RL, so RL's RF current returns inside the core
+
 .ends cs_amp

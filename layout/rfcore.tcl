@@ -1,27 +1,47 @@
 # SIZES
+set cab_w 9.534                       ;# tcoil XCA and XCB
 set r1_w 5.0;    set r1_l 2.043       ;# tcoil XR1
 set r2_w 5.0;    set r2_l 1.250       ;# tcoil XR2
 set r3_w 0.5;    set r3_l 9.567       ;# tcoil XR3
-set cab_w 9.534                       ;# tcoil XCA and XCB
 set m1_w 3.3;    set m1_l 0.13;  set m1_nf 24   ;# finger width of cs_amp XM1
-set mb_w 1.65;   set mb_l 0.13
-set rl_w 8.0;    set rl_l 8.326
+set mb_nf 2                           ;# XMB, fingers of XM1's size
+set rl_w 8.0;    set rl_l 8.326;  set rlb_units 12   ;# XRL and XRLB1 to XRLB12
 set rb_w 0.5;    set rb_l 3.6
 set cdec_w 25.8
+set cvdd_w 78.0; set cvdd_l 25.8      ;# cs_amp XCVDD
 set cc_w 25.8;   set cs_w 25.8        ;# det_core XCC, XCSD and XCSR
 set rg_w 0.5;    set rg_l 15.47
-set pair_w 12.0; set pair_l 0.75; set pair_units 2; set pair_fingers 2   ;# units per device, an even count
-set tail_w 24.0; set tail_l 6.0; set tail_units 4; set tail_fingers 1     ;# units per tail, an even count
+set pair_w 3.0;  set pair_l 0.75; set pair_fingers 2   ;# finger width and fingers of a pair unit
+set tail_w 24.0; set tail_l 6.0;  set tail_fingers 1
+
+# Drain, source and gate of each device in the pair array, and its two rows. The rows are
+# point-symmetric in the pair (MD1, MD2) and in the replica (MR1, MR2), so both share the
+# array's centre. MD2 is a single unit and sits next to it.
+set nets {
+    xdet_xmd1  {VDD SD G1}
+    xdet_xmd2  {VDD SD VB}
+    xdet_xmr1  {VDD SR VB}
+    xdet_xmr2  {VDD SR VB}
+    xdet_dummy {VSS VSS VSS_GATE}
+}
+set pair_rows {
+    {xdet_xmr1 xdet_xmr2 xdet_xmd1 xdet_xmd2 xdet_xmr1 xdet_xmr1}
+    {xdet_xmr1 xdet_xmr1 xdet_xmd1 xdet_xmd1 xdet_xmr2 xdet_xmr1}
+}
+
+# Tail units from the diode outwards. SD's units sit at the second and fifth places on each
+# side, which puts both tails' centroids on the diode with nearly equal spread.
+set tail_half {SR SD SR SR SD SR}
 
 # GRID
 set pitch 0.6                         ;# track pitch on metal3
 set gap 0.6                           ;# between devices in an array
-set pair_y 18.5
 set tail_y 2.0
-set pair_finger_w [expr {$pair_w / ($pair_units * $pair_fingers)}]
-set row_h [expr {9 * $pitch + $pair_finger_w + 1.8}]
-set tail_h [expr {6 * $pitch + $tail_w / $tail_fingers + 2.0}]
-set cap_y [expr {max(36.0, $pair_y + $pair_units * $row_h + 0.3, $tail_y + $tail_h + 1.0)}]
+set band_y 4.8                        ;# capacitors over the tail row
+set bus_y 34.4;  set bus_top 38.0     ;# VSS bus under XM1 and the T-coil
+set cap_y 44.5
+set pair_y [expr {$cap_y + 0.8}]
+set top_y [expr {$cap_y + 30.0}]      ;# VBCS track over the upper capacitors
 
 random seed 1
 load rfcore -silent
@@ -57,6 +77,16 @@ proc via {level x y {size 0.3}} {
 
 proc stack {bottom top x y {size 0.7}} {
     for {set level $bottom} {$level < $top} {incr level} {via $level $x $y $size}
+}
+
+# Metal on every level from bottom to top over one rectangle, with a via array filling each
+# level. Magic cuts the arrays on output, so the rectangle sets the cut count.
+proc sheet {bottom top x1 y1 x2 y2} {
+    for {set level $bottom} {$level <= $top} {incr level} {rect m$level $x1 $y1 $x2 $y2}
+    for {set level $bottom} {$level < $top} {incr level} {
+        set inset [expr {$level == 5 ? 0.35 : 0.1}]   ;# TopVia1 keeps 0.32 um of TopMetal1
+        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
 }
 
 # A bare cut where a wire of each level already covers it
@@ -121,142 +151,152 @@ proc lead {x head y w} {
     rect m2 [expr {$x - $h}] [expr {min($y, $head - 0.185)}] [expr {$x + $h}] [expr {max($y, $head + 0.185)}]
 }
 
-proc cap {name x y w} {
-    lassign [place $name cap_cmim $x $y w $w l $w] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+# Metal1 and metal2 from a wide resistor head out to the given y, with via1 cuts clear of
+# the head's own row, so the head's current leaves on both levels
+proc spread {x head y w} {
+    set h [expr {$w / 2.0 - 0.07}]
+    set out [expr {$y > $head ? 1 : -1}]
+    foreach layer {m1 m2} {
+        rect $layer [expr {$x - $h}] [expr {min($y, $head - 0.1 * $out)}] [expr {$x + $h}] [expr {max($y, $head - 0.1 * $out)}]
+    }
+    set inner [expr {$head + 0.32 * $out}]
+    set outer [expr {$y - 0.1 * $out}]
+    rect via1 [expr {$x - $h + 0.1}] [expr {min($inner, $outer)}] [expr {$x + $h - 0.1}] [expr {max($inner, $outer)}]
 }
 
-# T-COIL
-lassign [cap xtcoil_xca 0.5 $cap_y $cab_w] ca_x ca_y
-lassign [cap xtcoil_xcb [expr {$cab_w + 2.2}] $cap_y $cab_w] cb_x cb_y
-set plate [expr {$cab_w / 2.0 + 0.6}]
-rect m5 [expr {$ca_x + $plate - 0.5}] [expr {$cap_y + 1.0}] [expr {$cb_x - $plate + 0.5}] [expr {$cap_y + 2 * $plate - 1.0}]
-
-lassign [res xtcoil_xr1 [expr {$ca_x - $r1_w / 2.0}] 26.0 $r1_w $r1_l] r1_x r1_top r1_bot
-lassign [res xtcoil_xr2 [expr {$cb_x - $r2_w / 2.0}] 26.0 $r2_w $r2_l] r2_x r2_top r2_bot
-lassign [res xtcoil_xr3 11.25 24.5 $r3_w $r3_l] r3_x r3_top r3_bot
-
-# The termination heads meet the top plates through a wide stack just below the capacitors.
-foreach x [list $r1_x $r2_x] top [list $r1_top $r2_top] bot [list $r1_bot $r2_bot] w [list $r1_w $r2_w] net {RFIN B} {
-    lead $x $top 32.0 $w
-    stack 2 6 $x 31.5 1.2
-    rect m6 [expr {$x - 1.2}] 30.5 [expr {$x + 1.2}] [expr {$cap_y + 3.0}]
-    pin $net m6 $x 33.0
-    lead $x $bot 0.3 $w
-    for {set i -1} {$i <= 1} {incr i} {via 2 [expr {$x + $i * 1.4}] 0.6 0.3}
+# The generator stops at 30 um a side unless told otherwise, far short of MIM.g (5625 um2).
+proc cap {name x y w {l ""}} {
+    if {$l eq ""} {set l $w}
+    lassign [place $name cap_cmim $x $y w $w l $l wmax 80.0 lmax 80.0] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] $x1 $y1 $x2 $y2]
 }
-lead $r3_x $r3_top 35.8 $r3_w
-stack 2 5 $r3_x 35.3 0.7
-rect m5 [expr {$r3_x - 0.5}] 34.9 [expr {$r3_x + 0.5}] [expr {$cap_y + 2.0}]
 
-# RAILS AND TRACKS
-set rail_y 0.6
-set vdd_y 9.5
-set vbcs_y 17.0
-set d_y 28.0
-set vss_y 29.2
-set ibcs_y [expr {$d_y - $pitch}]
-lead $r3_x $r3_bot [expr {$vbcs_y - 0.16}] $r3_w
-cut 2 $r3_x $vbcs_y
+# CAPACITOR BAND
+# CVDD, CSD and CSR stand over the tail row. Their bottom plates are all VSS and are joined
+# into one metal5 plane, which carries the VSS returns of CVDD and CDEC to the bus.
+lassign [cap xcs_xcvdd 0.5 $band_y $cvdd_w $cvdd_l] cvdd_x cvdd_y - - cvdd_x2 band_top
+lassign [cap xdet_xcsd [expr {$cvdd_x2 + 1.6}] $band_y $cs_w] csd_x csd_y - - csd_x2
+lassign [cap xdet_xcsr [expr {$csd_x2 + 1.6}] $band_y $cs_w] csr_x csr_y - - csr_x2
+rect m5 0.5 $band_y $csr_x2 $band_top
 
 # CS STAGE
-# Only the drains of XM1 are lifted to metal2. Its sources stay on metal1 down to the substrate
-# tie, because metal2 on both sides of every finger put about 25 fF on D.
-set m1 [mos xcs_xm1 24.5 30.0 $m1_w $m1_l $m1_nf viadrn 0 viasrc 80]
-set mb [mos xcs_xmb 44.5 30.0 $mb_w $mb_l 1]
+# Only XM1's drains are lifted to metal2, because metal2 beside both sides of every finger
+# put about 25 fF on D. The sources run down on metal1 into the VSS bus, and the drains run
+# up over the gate bar, which is left on metal1 for them, into the D bus.
+set m1 [mos xcs_xm1 24.0 [expr {$bus_top + 0.05}] $m1_w $m1_l $m1_nf viadrn 0 viasrc 100 viagate 0]
 set m1_x2 [dict get $m1 x2]
-set a_y [expr {[dict get $m1 gate] + 0.9}]
+set m1_gate [dict get $m1 gate]
+set d_y1 [expr {$m1_gate + 0.4}]
+set d_y2 [expr {$d_y1 + 1.25}]
 set k 0
 foreach x [dict get $m1 strips] {
     if {$k % 2} {
-        drop $x [dict get $m1 bottom] $d_y
+        rect m2 [expr {$x - 0.1}] [dict get $m1 bottom] [expr {$x + 0.1}] [expr {$d_y1 + 0.1}]
     } else {
-        rect m1 [expr {$x - 0.1}] [expr {$vss_y - 0.16}] [expr {$x + 0.1}] [expr {[dict get $m1 bottom] - $m1_w / 2.0 + 0.3}]
-        via 1 $x $vss_y 0.2
-        rect m2 [expr {$x - 0.16}] [expr {$vss_y - 0.23}] [expr {$x + 0.16}] [expr {$vss_y + 0.23}]
-        cut 2 $x $vss_y
+        rect m1 [expr {$x - 0.13}] [expr {$bus_top - 0.1}] [expr {$x + 0.13}] [expr {$bus_top + 0.35}]
     }
     incr k
 }
-rise $m1 $a_y
-track 22.6 $m1_x2 $a_y
+sheet 1 5 0.5 $bus_y $m1_x2 $bus_top
+ptap 1.0 [expr {$m1_x2 - 0.5}] [expr {($bus_y + $bus_top) / 2.0}]
+rect m5 0.5 $band_top $m1_x2 $bus_y
+pin VSS m2 [dict get $m1 cx] [expr {$bus_y + 0.05}]
 
-# The source track rides on the substrate tie and drops to the rail at its left end.
-lassign [dict get $mb strips] mb_s mb_d
-track 23.4 [expr {$mb_s + 0.3}] $vss_y
-ptap 23.4 [expr {$m1_x2 + 0.4}] $vss_y
-stack 1 3 23.7 $vss_y 0.3
-cut 3 23.7 $vss_y
-strap 23.7 [expr {$rail_y - 0.15}] [expr {$vss_y + 0.15}]
-cut 3 23.7 $rail_y
+# load row
+# RL is the first unit of a row of thirteen. The replica's twelve units follow it in series,
+# joined at alternate heads, from VDD beside RL's own VDD head to VG at the far end.
+set rl_pitch [expr {$rl_w + 0.9}]
+set rl_x [expr {$m1_x2 + 1.0}]
+set rl_y [expr {$d_y1 + 0.35 - $rl_l - 0.71}]
+set load_x {}
+for {set k 0} {$k <= $rlb_units} {incr k} {
+    set name [expr {$k ? "xcs_xrlb$k" : "xcs_xrl"}]
+    lassign [res $name [expr {$rl_x + $k * $rl_pitch}] $rl_y $rl_w $rl_l] x rl_top rl_bot
+    lappend load_x $x
+}
+set rl_cx [lindex $load_x 0]
+set load_end [expr {[lindex $load_x end] + $rl_w / 2.0}]
+for {set k 1} {$k < $rlb_units} {incr k} {
+    set y [expr {$k % 2 ? $rl_top : $rl_bot}]
+    rect m2 [expr {[lindex $load_x $k] - $rl_w / 2.0 + 0.07}] [expr {$y - 0.185}] \
+        [expr {[lindex $load_x $k+1] + $rl_w / 2.0 - 0.07}] [expr {$y + 0.185}]
+}
 
-# A from the bridge down to the gate track
-stack 3 5 23.0 $a_y 0.7
-rect m5 21.5 [expr {$a_y - 0.5}] 23.5 [expr {$cap_y + 2.0}]
+# D bus over the gate bar, out to RL's head
+spread $rl_cx $rl_top [expr {$rl_top + 1.1}] $rl_w
+sheet 2 3 [expr {[lindex [dict get $m1 strips] 1] - 0.1}] $d_y1 [expr {$rl_cx + $rl_w / 2.0 - 0.07}] $d_y2
 
-# bias diode and its resistor
-set ibcs_x [expr {$mb_d + 1.2}]
-lassign [res xcs_xrb 47.6 21.0 $rb_w $rb_l] rb_x rb_top rb_bot
-drop $mb_s [dict get $mb bottom] $vss_y
-drop $mb_d [dict get $mb bottom] $ibcs_y
-rise $mb $a_y
-track [expr {$mb_d - 0.3}] [expr {$rb_x + 0.3}] $ibcs_y
-track [expr {[dict get $mb cx] - 0.3}] [expr {$ibcs_x + 0.3}] $a_y
-strap $ibcs_x [expr {$ibcs_y - 0.2}] [expr {$a_y + 0.2}]
-cut 3 $ibcs_x $ibcs_y
-cut 3 $ibcs_x $a_y
-pin IBCS m4 $ibcs_x 31.0
-lead $rb_x $rb_top [expr {$ibcs_y + 0.15}] $rb_w
-cut 2 $rb_x $ibcs_y
-lead $rb_x $rb_bot [expr {$vbcs_y - 0.15}] $rb_w
-cut 2 $rb_x $vbcs_y
+# VDD block under the heads of RL and XRLB1, with CVDD's top plate brought up to it
+set vdd_x1 [expr {$rl_x + 0.07}]
+set vdd_x2 [expr {[lindex $load_x 1] + $rl_w / 2.0 - 0.07}]
+set vdd_y [expr {$band_top + 0.65}]
+set vdd_y2 [expr {$rl_bot + 0.1}]
+spread $rl_cx $rl_bot $vdd_y $rl_w
+spread [lindex $load_x 1] $rl_bot $vdd_y $rl_w
+sheet 2 5 $vdd_x1 $vdd_y $vdd_x2 $vdd_y2
+rect m6 $vdd_x1 [expr {$band_top - 1.5}] $vdd_x2 $vdd_y2
+# The block is too low for the sheet's TopVia1 inset, so TopVia1 runs to its lower edge, past
+# which TopMetal1 carries on down to the plate.
+rect via5 [expr {$vdd_x1 + 0.35}] $vdd_y [expr {$vdd_x2 - 0.35}] [expr {$vdd_y2 - 0.35}]
+pin VDD m2 $rl_cx [expr {$vdd_y + 0.05}]
 
-# load resistor, D on top and VDD below
-# Its top head sits just under the D track, because a lead as wide as RL adds about 0.2 fF a micrometre to D.
-lassign [res xcs_xrl 26.0 [expr {$d_y - 9.75}] $rl_w $rl_l] rl_x rl_top rl_bot
-lead $rl_x $rl_top [expr {$d_y + 0.15}] $rl_w
-lead $rl_x $rl_bot [expr {$vdd_y - 0.15}] $rl_w
-for {set i -2} {$i <= 2} {incr i} {cut 2 [expr {$rl_x + $i * 1.2}] $vdd_y}
+# T-COIL
+lassign [cap xtcoil_xca 0.5 $cap_y $cab_w] ca_x ca_y - - - ca_top
+lassign [cap xtcoil_xcb [expr {$cab_w + 2.2}] $cap_y $cab_w] cb_x cb_y - - cb_x2
+set plate [expr {$cab_w / 2.0 + 0.6}]
+rect m5 [expr {$ca_x + $plate - 0.5}] [expr {$cap_y + 1.0}] [expr {$cb_x - $plate + 0.5}] [expr {$cap_y + 2 * $plate - 1.0}]
 
-# decoupling capacitor, VBCS on its top plate
-lassign [cap xcs_xcdec 24.0 $cap_y $cdec_w] cdec_x cdec_y
-set vbcs_x [expr {$cdec_x + $cdec_w / 2.0 - 1.05}]
-track [expr {$r3_x - 0.3}] [expr {$vbcs_x + 0.5}] $vbcs_y
-stack 3 6 $vbcs_x $vbcs_y 0.7
-rect m6 [expr {$vbcs_x - 0.85}] [expr {$vbcs_y - 0.8}] [expr {$vbcs_x + 0.85}] [expr {$cap_y + 1.5}]
-stack 4 5 25.5 35.3 0.7
-rect m5 25.1 34.9 25.9 [expr {$cap_y + 1.0}]
-strap 25.5 [expr {$vss_y - 0.2}] 35.3
-cut 3 25.5 $vss_y
+# Each termination stands on the VSS bus. Its top head climbs on a full-width stack to its
+# capacitor's top plate, and the RFIN and B pins sit on that head, so the stack stays out of
+# the termination's own current path.
+set r_y [expr {$bus_top + 0.35}]
+foreach name {xtcoil_xr1 xtcoil_xr2} x [list $ca_x $cb_x] w [list $r1_w $r2_w] l [list $r1_l $r2_l] net {RFIN B} {
+    lassign [res $name [expr {$x - $w / 2.0}] $r_y $w $l] x top bot
+    foreach layer {m1 m2} {rect $layer [expr {$x - $w / 2.0 + 0.07}] [expr {$bus_top - 0.3}] [expr {$x + $w / 2.0 - 0.07}] [expr {$bot + 0.1}]}
+    spread $x $top [expr {$cap_y - 1.0}] $w
+    set h [expr {$w / 2.0 - 0.07}]
+    sheet 2 6 [expr {$x - $h}] [expr {$top + 0.3}] [expr {$x + $h}] [expr {$cap_y - 1.0}]
+    rect m6 [expr {$x - $h}] [expr {$top + 0.3}] [expr {$x + $h}] [expr {$cap_y + 2.0}]
+    pin $net m2 $x [expr {$top + 0.1}]
+}
 
-# D up to the coupling capacitor
-set cc_x1 [expr {$cdec_x + $cdec_w / 2.0 + 1.6}]
-lassign [cap xdet_xcc $cc_x1 $cap_y $cc_w] cc_x cc_y
-set d_x [expr {$cc_x1 + 4.0}]                ;# away from the VBCS strip on TopMetal1
-track [expr {[lindex [dict get $m1 strips] 1] - 0.3}] [expr {$d_x + 0.4}] $d_y
-# D climbs on narrow metal5 and steps onto TopMetal1, at least 1.64 um wide, just below the plate.
-stack 3 5 $d_x $d_y 0.3
-rect m5 [expr {$d_x - 0.25}] [expr {$d_y - 0.25}] [expr {$d_x + 0.25}] [expr {$cap_y - 1.2}]
-via 5 $d_x [expr {$cap_y - 1.2}] 0.7
-rect m6 [expr {$d_x - 0.85}] [expr {$cap_y - 2.05}] [expr {$d_x + 0.85}] [expr {$cap_y + 1.5}]
+# A from CB's plate down to XM1's gate bar. The drains cross the bar on metal2, so its
+# metal1 is widened to 0.3 um instead.
+set a_x [expr {$cb_x2 - 0.2}]
+stack 1 5 $a_x $m1_gate 1.2
+rect m5 [expr {$a_x - 0.66}] $m1_gate [expr {$a_x + 0.66}] [expr {$cap_y + 1.0}]
+rect m1 $a_x [expr {$m1_gate - 0.08}] [expr {$m1_x2 - 0.15}] [expr {$m1_gate + 0.22}]
+
+# tap resistor over the bridge, VBCS along the top
+lassign [res xtcoil_xr3 [expr {($ca_x + $cb_x) / 2.0 - $r3_w / 2.0}] [expr {$ca_top + 0.5}] $r3_w $r3_l] r3_x r3_top r3_bot
+lead $r3_x $r3_bot [expr {$ca_top - 0.2}] $r3_w
+stack 2 5 $r3_x [expr {$ca_top - 0.2}] 0.7
+lead $r3_x $r3_top [expr {$top_y + 0.15}] $r3_w
+cut 2 $r3_x $top_y
+
+# COUPLING CAPACITOR
+# D climbs on one narrow stack into the top plate of CC, which stands over XM1 and RL.
+lassign [cap xdet_xcc [expr {$a_x + 3.2}] $cap_y $cc_w] cc_x cc_y - - cc_x2 cc_top
+set d_x [expr {$cc_x - 6.0}]
+stack 3 5 $d_x [expr {($d_y1 + $d_y2) / 2.0}] 1.2
+via 5 $d_x [expr {($d_y1 + $d_y2) / 2.0}] 1.6
+rect m6 [expr {$d_x - 1.13}] $d_y1 [expr {$d_x + 1.13}] [expr {$cap_y + 1.5}]
 
 # GATE RESISTOR
-lassign [res xdet_xrg [expr {$d_x + 1.4}] 18.5 $rg_w $rg_l] rg_x rg_top rg_bot
+lassign [res xdet_xrg [expr {$cc_x2 + 1.6}] [expr {$cap_y + 0.6}] $rg_w $rg_l] rg_x rg_top rg_bot
 set g1_y [expr {$rg_top + 0.62}]
 lead $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
 stack 2 5 $rg_x $g1_y 0.7
-rect m5 [expr {$rg_x - 0.4}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$cap_y + 1.0}]
-lead $rg_x $rg_bot 17.45 $rg_w
-cut 2 $rg_x 17.6
+rect m5 [expr {$cc_x2 - 1.0}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$g1_y + 0.4}]
+set vb_y [expr {$rg_bot - 0.7}]
+lead $rg_x $rg_bot [expr {$vb_y - 0.15}] $rg_w
+cut 2 $rg_x $vb_y
 
 # DETECTOR PAIR AND REPLICA
-# Every row holds each device once between two dummies and reverses the order of the
-# row below, so the four share one centroid.
 set unit_pitch [expr {$pair_fingers * ($pair_l + 0.38) + 0.3 + $gap}]
 set pair_x [expr {$rg_x + 3.0}]
-set devices {{xdet_xmd1 VDD SD G1} {xdet_xmd2 VDD SD VB} {xdet_xmr1 VDD SR VB} {xdet_xmr2 VDD SR VB}}
-set pair_end [expr {$pair_x + ([llength $devices] + 2) * $unit_pitch - $gap}]
-set dummy {xdet_dummy VSS VSS VSS_GATE}
+set pair_end [expr {$pair_x + ([llength [lindex $pair_rows 0]] + 2) * $unit_pitch - $gap}]
+set row_h [expr {9 * $pitch + $pair_w + 1.8}]
 set below {VSS VDD SR SD}
 set above {VB VSS_GATE - G1}
 set left {VB - G1}
@@ -268,21 +308,20 @@ foreach net $right {set strap_x($net) [expr {$pair_end + $i * $pitch}]; incr i}
 
 # G1 loads D through Cc, so its tracks keep a spare track from their neighbours and every
 # track ends at the last device or strap on its net.
-for {set r 0} {$r < $pair_units} {incr r} {
+for {set r 0} {$r < [llength $pair_rows]} {incr r} {
     set base [expr {$pair_y + $r * $row_h}]
     set span [dict create VSS [expr {$pair_x - 0.6}] VSS_GATE $strap_x(VSS)]
     foreach net [concat $left $right] {dict lappend span $net $strap_x($net)}
     set tracks {}
     set i 0
     foreach net $below {dict set tracks $net [expr {$base + $i * $pitch}]; incr i}
-    set order [expr {$r % 2 ? [lreverse $devices] : $devices}]
     set column 0
-    foreach device [concat [list $dummy] $order [list $dummy]] {
-        lassign $device name drain source gate
+    foreach name [concat xdet_dummy [lindex $pair_rows $r] xdet_dummy] {
+        lassign [dict get $nets $name] drain source gate
         set x [expr {$pair_x + $column * $unit_pitch}]
         # The strips stop short of the gate bar, which crosses a two-finger unit's middle strip.
         set m [mos ${name}_${r}_$column $x [expr {$base + [llength $below] * $pitch + 0.3}] \
-            $pair_finger_w $pair_l $pair_fingers viasrc 90 viadrn 90]
+            $pair_w $pair_l $pair_fingers viasrc 90 viadrn 90]
         if {$column == 0} {
             set i 0
             foreach net $above {dict set above_y $net [expr {[dict get $m gate] + 0.9 + $i * $pitch}]; incr i}
@@ -318,22 +357,21 @@ set pair_top [expr {[dict get $top_tracks VSS_GATE] + 0.2}]
 # gate straps, G1 up to the resistor head and VB down to its foot
 strap $strap_x(G1) [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {max($g1_y + 0.16, [dict get $top_tracks G1] + 0.2)}]
 rect m4 $rg_x [expr {$g1_y - 0.16}] $strap_x(G1) [expr {$g1_y + 0.16}]
-strap $strap_x(VB) 17.4 [expr {[dict get $top_tracks VB] + 0.2}]
-track [expr {$rg_x - 0.2}] [expr {$strap_x(VB) + 0.2}] 17.6
-cut 3 $strap_x(VB) 17.6
-pin VB m4 $strap_x(VB) 18.0
+strap $strap_x(VB) [expr {$vb_y - 0.2}] [expr {[dict get $top_tracks VB] + 0.2}]
+track [expr {$rg_x - 0.2}] [expr {$strap_x(VB) + 0.2}] $vb_y
+cut 3 $strap_x(VB) $vb_y
+pin VB m4 $strap_x(VB) [expr {$pair_y + 1.0}]
 
 # TAILS
 # The diode sits in the middle and the units of the two tails alternate outwards from it
 # in mirror order, so each tail centres on the diode.
 set tail_finger_w [expr {$tail_w / $tail_fingers}]
 set tail_pitch [expr {$tail_fingers * ($tail_l + 0.38) + 0.3 + $gap}]
-set tail_x [expr {$strap_x(VSS) + 1.5}]
+set tail_x 22.0
 set half {}
-for {set i 0} {$i < $tail_units} {incr i} {
-    lappend half [expr {$i % 2 ? {xdet_xtr SR ITAIL} : {xdet_xtd SD ITAIL}}]
-}
-set row [concat [list $dummy] $half [list {xdet_xtb ITAIL ITAIL}] [lreverse $half] [list $dummy]]
+foreach net $tail_half {lappend half [expr {$net eq "SD" ? {xdet_xtd SD ITAIL} : {xdet_xtr SR ITAIL}}]}
+set dummy {xdet_dummy VSS VSS_GATE}
+set row [concat [list $dummy] [lreverse $half] [list {xdet_xtb ITAIL ITAIL}] $half [list $dummy]]
 set tail_end [expr {$tail_x + [llength $row] * $tail_pitch - $gap}]
 set below {VSS ITAIL SR SD}
 set tracks {}
@@ -358,57 +396,74 @@ foreach device $row {
     rise $m [dict get $tracks [expr {$gate eq "ITAIL" ? "ITAIL_GATE" : "VSS_GATE"}]]
     incr column
 }
-set x1 [expr {$strap_x(VDD) - 0.3}]
-set x2 [expr {$tail_end + 3 * $pitch}]
-dict for {net y} $tracks {
-    track [expr {[string match *_GATE $net] ? $tail_x - 0.3 : $x1}] $x2 $y
-}
+set vss_x [expr {$tail_x - 1.5}]
+set itail_x [expr {$tail_end + $pitch}]
+dict for {net y} $tracks {track [expr {$vss_x - 0.3}] [expr {$itail_x + 0.3}] $y}
 ptap [expr {$tail_x - 0.9}] [expr {$tail_end + 0.3}] [dict get $tracks VSS]
 stack 1 3 [expr {$tail_x - 0.6}] [dict get $tracks VSS] 0.3
-foreach net {SD SR VSS} {cut 3 $strap_x($net) [dict get $tracks $net]}
-set itail_x [expr {$tail_end + $pitch}]
-set vss_x [expr {$tail_end + 2 * $pitch}]
 strap $itail_x [expr {[dict get $tracks ITAIL] - 0.2}] [expr {[dict get $tracks ITAIL_GATE] + 0.2}]
 cut 3 $itail_x [dict get $tracks ITAIL]
 cut 3 $itail_x [dict get $tracks ITAIL_GATE]
 pin ITAIL m4 $itail_x [expr {[dict get $tracks ITAIL] + 1.0}]
-strap $vss_x [expr {$rail_y - 0.15}] [expr {[dict get $tracks VSS_GATE] + 0.2}]
+strap $vss_x [expr {[dict get $tracks VSS] - 0.2}] [expr {$bus_y + 0.5}]
 foreach net {VSS VSS_GATE} {cut 3 $vss_x [dict get $tracks $net]}
-cut 3 $vss_x $rail_y
 
-# pair straps down to the tail tracks and the supply track
-strap $strap_x(VDD) [expr {$vdd_y - 0.2}] $pair_top
-foreach net {SD SR VSS} {strap $strap_x($net) [expr {[dict get $tracks $net] - 0.2}] $pair_top}
-cut 3 $strap_x(VDD) $vdd_y
-track [expr {$rl_x - $rl_w / 2.0 + 0.1}] [expr {$strap_x(VDD) + 0.3}] $vdd_y
-pin VDD m3 [expr {$rl_x + 4.0}] $vdd_y
+# pair straps down to the tail tracks and the VDD track
+set vdd_track [expr {$rl_bot - 0.1}]
+strap $strap_x(VDD) [expr {$vdd_track - 0.2}] $pair_top
+foreach net {SD SR VSS} {
+    strap $strap_x($net) [expr {[dict get $tracks $net] - 0.2}] $pair_top
+    cut 3 $strap_x($net) [dict get $tracks $net]
+}
+track $vdd_x2 [expr {$strap_x(VDD) + 0.3}] $vdd_track
+cut 3 $strap_x(VDD) $vdd_track
 pin SD m4 $strap_x(SD) [expr {$pair_y + 1.0}]
 pin SR m4 $strap_x(SR) [expr {$pair_y + 1.0}]
 
-# HOLD CAPACITORS
-set csd_x1 [expr {$cc_x + $cc_w / 2.0 + 1.6}]
-lassign [cap xdet_xcsd $csd_x1 $cap_y $cs_w] csd_x csd_y
-lassign [cap xdet_xcsr [expr {$csd_x1 + $cs_w + 2.2}] $cap_y $cs_w] csr_x csr_y
-set big [expr {$cs_w / 2.0 + 0.6}]
-# SD's strip keeps clear of the pair's VSS strap, which the via landings would touch.
-set sd_strip_x [expr {max($csd_x - $cs_w / 2.0 + 0.85, $strap_x(VSS) + 2.0)}]
-foreach strip_x [list $sd_strip_x [expr {$csr_x + $cs_w / 2.0 - 0.85}]] net {SD SR} {
+# SD and SR climb from their tracks into the hold capacitors' top plates.
+foreach strip_x [list $csd_x $csr_x] net {SD SR} {
     set y [dict get $tracks $net]
-    if {$net eq "SR"} {track $x2 [expr {$strip_x + 0.5}] $y}
     via 3 $strip_x $y 0.3
     via 4 $strip_x $y 0.7
     via 5 $strip_x $y 0.7
-    rect m6 [expr {$strip_x - 0.85}] [expr {$y - 0.8}] [expr {$strip_x + 0.85}] [expr {$cap_y + 1.5}]
+    rect m6 [expr {$strip_x - 0.85}] [expr {$y - 0.8}] [expr {$strip_x + 0.85}] [expr {$band_y + 1.5}]
 }
-rect m5 [expr {$csd_x + $big - 1.0}] [expr {$cap_y + 1.0}] [expr {$csr_x - $big + 1.0}] [expr {$cap_y + 2 * $big - 1.0}]
-set y [dict get $tracks VSS_GATE]
-stack 3 5 [expr {$csd_x + $big + 0.5}] $y 0.3
-rect m5 [expr {$csd_x + $big + 0.3}] $y [expr {$csd_x + $big + 0.7}] [expr {$cap_y + 1.0}]
 
-# VSS RAIL
-track 0.5 [expr {$vss_x + 0.3}] $rail_y
-rect m3 0.5 0.3 [expr {$vss_x + 0.3}] 0.9
-pin VSS m3 1.0 $rail_y
+# REPLICA BIAS
+# CDEC stands at the right end, and its bottom plate reaches the capacitor band over the
+# load row. XMB takes its VSS from that plate and its gate from the row's far end.
+lassign [cap xcs_xcdec [expr {$load_end - $cdec_w - 1.2 + 0.7}] $cap_y $cdec_w] cdec_x cdec_y cdec_x1
+rect m5 $cdec_x1 $band_top [expr {$cdec_x1 + $cdec_w + 1.2}] $cap_y
+set mb [mos xcs_xmb [expr {$cdec_x1 - 9.0}] [expr {$cap_y + 2.0}] $m1_w $m1_l $mb_nf viadrn 0 viasrc 100]
+lassign [dict get $mb strips] mb_s1 mb_d mb_s2
+set mb_y1 [expr {[dict get $mb bottom] - $m1_w / 2.0 - 0.1}]
+rect m2 [expr {$mb_d - 0.1}] [dict get $mb bottom] [expr {$mb_d + 0.1}] [dict get $mb gate]
+foreach x [list $mb_s1 $mb_s2] {rect m1 [expr {$x - 0.13}] [expr {$mb_y1 - 0.9}] [expr {$x + 0.13}] [expr {$mb_y1 + 0.4}]}
+ptap [expr {$mb_s1 - 0.3}] [expr {$mb_s2 + 0.3}] [expr {$mb_y1 - 0.7}]
+rect m1 [expr {$mb_s1 - 0.3}] [expr {$mb_y1 - 0.92}] [expr {$mb_s2 + 0.3}] [expr {$mb_y1 - 0.48}]
+stack 1 5 [expr {$mb_s2 + 1.2}] [expr {$mb_y1 - 0.7}] 1.2
+rect m1 $mb_s2 [expr {$mb_y1 - 0.92}] [expr {$mb_s2 + 1.2}] [expr {$mb_y1 - 0.48}]
+rect m5 [expr {$mb_s2 + 0.6}] [expr {$mb_y1 - 1.36}] [expr {$cdec_x1 + 1.0}] [expr {$mb_y1 - 0.04}]
+
+set vg_y [expr {[dict get $mb gate] + 0.9}]
+set vg_x [expr {$cdec_x1 - 2.5}]
+lassign [res xcs_xrb [expr {$vg_x + 0.8}] [expr {$vg_y - 0.4}] $rb_w $rb_l] rb_x rb_top rb_bot
+rise $mb $vg_y
+track [expr {[dict get $mb cx] - 0.3}] [expr {$rb_x + 0.3}] $vg_y
+lead $rb_x $rb_bot [expr {$vg_y + 0.15}] $rb_w
+cut 2 $rb_x $vg_y
+strap $vg_x [expr {$rl_bot - 0.2}] [expr {$vg_y + 0.2}]
+cut 3 $vg_x $vg_y
+track [expr {$vg_x - 0.3}] [expr {[lindex $load_x end] + 0.3}] $rl_bot
+cut 3 $vg_x $rl_bot
+cut 2 [lindex $load_x end] $rl_bot
+
+lead $rb_x $rb_top [expr {$top_y + 0.15}] $rb_w
+cut 2 $rb_x $top_y
+set vbcs_x [expr {$cdec_x1 + 2.0}]
+track [expr {$r3_x - 0.3}] [expr {$vbcs_x + 0.5}] $top_y
+stack 3 6 $vbcs_x $top_y 0.7
+rect m6 [expr {$vbcs_x - 0.82}] [expr {$cap_y + $cdec_w}] [expr {$vbcs_x + 0.82}] [expr {$top_y + 0.82}]
 
 gds write rfcore
 quit -noprompt
