@@ -53,28 +53,37 @@ loads.
 
 The RF core (`rfcore`: the T-coil's resistors and capacitors, the CS stage and the detector core) is
 drawn by `layout/rfcore.tcl` on Magic's SG13G2 device generators, and `make layout` writes
-`build/gds/rfcore.gds`. The inductor stays a lumped model. The detector pair and its replica share
-one common-centroid array of two-finger units with dummies, and the nine tail units stand in one row
-with their diode in the middle. The core measures 10787 um2 (`rfcore.area_um2`) and carries 434.9 fF
-of extracted wiring capacitance (`rfcore.wiring_fF`), of which 30.9 fF is on D, 19.7 fF on G1 and
-15.0 fF on A. It passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads
--14.33 dB at worst (slow_hot, `signoff run signoff/lundet_core.toml`). The rows below were run on
-the extracted core (`signoff sim signoff/lundet.toml BENCH --corner C -j 1`), with the other blocks
-as schematics, and beside them on the schematic without the core's wire loads (`--schematic`).
+`build/gds/rfcore.gds`. The inductor stays a lumped model. XM1 stands on a VSS bus of Metal1 to
+Metal5, which also carries the T-coil's terminations and holds the VSS pin. Its drains rise into a D
+bus that ends on RL, the first unit of a row of thirteen identical rppd units with the replica
+bias's twelve. The supply decoupling capacitor CVDD (3.1 pF) and the hold capacitors stand over the
+tail row, and their bottom plates form one Metal5 plane joined to the bus. The detector pair and its
+replica share one common-centroid array of twelve two-finger units between dummies, and the
+thirteen tail units stand in one row with their diode in the middle.
 
-| row | limit | extracted, worst corner | schematic, same corner |
-|---|---|---|---|
-| rise | >= 12 mV | 17.39 mV (fast), 28.58 mV at tt | 23.61 mV (fast), 38.36 mV at tt |
-| s11 | <= -10 dB, 1 to 6 GHz | -14.56 dB (slow_hot) | -14.33 dB (slow_hot) |
-| tap_min | >= 0.42 | 0.441 (fast) | 0.454 (fast) |
-| tap_max | <= 0.58 | 0.553 (slow_hot) | 0.572 (slow_hot) |
-| headroom | >= 0 mV | 188 mV (slow) | not run |
-| power | <= 4 mW at tt | 3.55 mW | not run |
-| s11_10ghz (stretch) | <= -10 dB to 10 GHz | -9.27 dB (slow_hot), missed | -9.31 dB (slow_hot) |
+Extraction gives capacitance only, so the resistance of each RF current loop is counted by hand
+from the kit's typical figures (`doc/design_notes.md`). XM1's sources reach the VSS pin through
+0.27 ohm and its drains reach RL through 0.76 ohm. Every other supply return is under 0.5 ohm.
 
-The CS stage and the T-coil were resized on the extracted core, and the T-coil sizing module's own
-check of a +-10% spread of every passive no longer passes (`doc/design_notes.md`). The picture is
-made by `make picture` from that GDS.
+The core measures 11222 um2 (`rfcore.area_um2`) and carries 753.9 fF of extracted wiring
+capacitance (`rfcore.wiring_fF`), of which 28.2 fF is on D, 20.9 fF on G1 and 14.5 fF on A. It
+passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads -13.90 dB at worst
+(slow_hot, `signoff run signoff/lundet_core.toml`). The rows below were run on the extracted core
+(`signoff sim signoff/lundet.toml s11 rise --corner tt,fast -j 2`), with the other blocks as
+schematics, and beside them on the schematics with `--schematic`. The other rows and the slow
+corners have not been run on this core yet.
+
+| row | limit | extracted, tt | extracted, fast | schematic, tt | schematic, fast |
+|---|---|---|---|---|---|
+| rise | >= 12 mV | 23.54 mV | 18.89 mV | 32.36 mV | 25.08 mV |
+| s11 | <= -10 dB, 1 to 6 GHz | -15.03 dB | -15.56 dB | -14.79 dB | -15.31 dB |
+| tap_min | >= 0.42 | 0.478 | 0.426 | 0.507 | 0.446 |
+| tap_max | <= 0.58 | 0.508 | 0.445 | 0.519 | 0.459 |
+| s11_10ghz (stretch) | <= -10 dB to 10 GHz | -10.21 dB | -11.36 dB | -10.22 dB | -11.35 dB |
+
+The T-coil was sized on the extracted load of the previous drawing, and the T-coil sizing module's
+own check of a +-10% spread of every passive no longer passes (`doc/design_notes.md`). The picture
+is made by `make picture` from that GDS.
 
 ![Drawn RF core](doc/rfcore_layout.png)
 

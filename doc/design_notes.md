@@ -472,6 +472,122 @@ first cut's T-coil and stage it read -13.1 dB at slow_hot on the extracted core.
 the output compresses by 15.8% (`power`, extracted), which we expect comes from D sitting at
 0.27 V there.
 
+## Layout: the core redrawn around its RF current loops
+
+The schematics moved on to the replica bias (XMB under twelve units of RL), a pair of 18 and 6 um,
+a replica at twice the pair and eight replica tail units, so the drawn core no longer matched them.
+A review of the old drawing also found XM1's 2.6 mA source current leaving on one Metal4 strap,
+0.32 by 28.9 um, with a single Via3 cut at each end, about 26 ohm. Extraction gives capacitance
+only, so no simulated figure had shown it, and with gm R near 0.6 it took a third of the stage's
+gain. We redrew the core around its RF current loops.
+
+- XM1 stands on a VSS bus, a sandwich of Metal1 to Metal5, 3.6 um tall and 36 um long, with full
+  via arrays (525 cuts a level). The sources drop into it on Metal1, the VSS heads of R1 and R2
+  stand on it, and the VSS pin sits on it under XM1.
+- XM1's drains rise on Metal2 over the gate bar into a D bus of Metal2 and Metal3, 1.25 um wide,
+  which ends on RL's top head. The bar stays on Metal1 for them and is widened to 0.3 um.
+- RL is the first unit of a row of thirteen identical rppd units, 8.9 um apart, and the replica's
+  twelve follow it in series. RL is the end unit next to XM1, because the row is 115 um long and
+  D has to stay short.
+- CVDD (78 by 25.8 um, 3.1 pF), CSD and CSR stand over the tail row. Their bottom plates form one
+  Metal5 plane, which joins the VSS bus along its whole length. CVDD's top plate comes up on
+  TopMetal1 under the VDD heads of RL and XRLB1 into a VDD block of Metal1 to Metal5, which holds
+  the VDD pin.
+- CC stands over XM1 and RL, so D climbs one short stack from its bus into CC's top plate. CDEC
+  stands at the right end, and a Metal5 strap over the load row joins its bottom plate to the
+  plane.
+- The RFIN and B pins sit on the top heads of R1 and R2, so the stacks from those heads up to the
+  bridge's top plates stay out of the terminations' own current paths.
+
+The pair array holds two rows of six two-finger units between dummies. Each unit's mirror image
+through the array's centre belongs to the same device, except that MD2's image is a unit of MD1.
+The pair (MD1, MD2), the replica (MR1, MR2), MR1 and MR2 therefore all centre on the array's centre.
+MD2 is a single unit and sits next to it, half a unit pitch (1.6 um) and half a row (5.1 um) away,
+and MD1's centroid lies a sixth of each (0.5 and 1.7 um) the other way.
+
+| row | units, left to right |
+|---|---|
+| 0 | MR1 MR2 MD1 MD2 MR1 MR1 |
+| 1 | MR1 MR1 MD1 MD1 MR2 MR1 |
+
+The tail row holds the diode in the middle with SR SD SR SR SD SR on each side, counted outwards
+and mirrored. Both tails then centre on the diode and no two SD units touch. Of the orders that keep
+the SD units apart, this one gives the two tails the closest spread, with a mean square distance
+from the diode of 14.5 unit pitches squared for SD and 15.5 for SR.
+
+We counted each loop from the kit's typical figures in `SG13G2_os_process_spec.pdf` (sections 2.13
+and 2.14): 17 ohm a contact on diffusion, 9 ohm a cut of Via1 to Via4, 2.2 ohm a TopVia1,
+0.110 ohm a square of Metal1, 0.088 of Metal2 to Metal5 and 0.018 of TopMetal1. The cuts are
+counted in `build/gds/rfcore.gds`. The bus counts as 0.0183 ohm a square with its five levels in
+parallel. A strip that collects current along its length counts a third of that length, and the
+contacts weigh each strip by the square of its share of the current (the end strips carry half).
+
+| loop | path | counted |
+|---|---|---|
+| XM1's sources to the VSS pin | 117 contacts on 13 strips (0.151 ohm), Metal1 strips 0.26 by 3.2 um (0.048), 182 Via1 under XM1 (0.049), the bus to the pin (0.024) | 0.27 ohm |
+| XM1's drains to RL | 108 contacts on 12 strips (0.157), 96 Via1 (0.094), Metal2 strips 0.2 um wide up to the D bus (0.066), the D bus, 1.25 by 21 um with 153 Via2 (0.285), 57 Via1 at RL's head (0.158) | 0.76 ohm |
+| RL's VDD end to the VDD pin | 57 Via1 at RL's head, 19 of them the head's own (0.158), Metal2 to the pin (0.013) | 0.17 ohm |
+| R1's VSS end to the VSS pin | head Metal1 and Metal2 straight into the bus, then 24.4 um along it | 0.16 ohm |
+| R2's VSS end to the VSS pin | the same, 13.2 um along the bus | 0.10 ohm |
+| CDEC's bottom plate to the VSS pin | Metal5 strap 27 by 12.7 um (0.041), the plane, 27 um tall, over 94.5 um (0.31), Via4, Via3 and Via2 of 525 cuts each into the bus (0.051), plate and bus (0.05) | 0.46 ohm |
+| CVDD's bottom plate to the VSS pin | the plane (0.044), Via4, Via3 and Via2 of 525 cuts each (0.051), the bus (0.03) | 0.13 ohm |
+| CVDD's top plate to the VDD pin | TopMetal1 16.8 um wide (0.02), 19 TopVia1 (0.116), Via4, Via3 and Via2 of 120 cuts each (0.225) | 0.36 ohm |
+
+The gate paths carry only the current of the capacitance they drive. A reaches XM1's gates from
+CB's plate through 6.4 ohm (Metal5 1.3 um wide, four levels of 9 cuts, and the 0.3 um bar fed from
+its left end), D reaches CC's top plate through 2.6 ohm, and RFIN and B reach the bridge's top
+plates through 1.1 and 0.7 ohm. Each is under 3% of the reactance it feeds at 6 GHz. G1 keeps the
+single cuts and 0.32 um tracks of the previous drawing, because metal there loads D through Cc. Its
+path to MD1's gates counts about 23 ohm, 6% of their reactance (about 68 fF) at 6 GHz, which lowers
+their swing by under 0.2%. XMB's source returns through about 5 ohm at 0.18 mA, a drop of 0.9 mV
+against 0.6 mV at XM1's sources (2.1 mA), so the mirror sees 0.3 mV between them.
+
+These failures came up on the way.
+
+- LVS found VB and VSS shorted once the capacitors over XM1 were raised 0.7 um to clear the D
+  stack, because RG's VB track then lay on the pair's lowest track, which is VSS. The pair array
+  now starts 0.8 um above the capacitors.
+- DRC M5.f. The kit's KLayout deck asks 0.6 um between Metal5 wider than 5 um over a run of 10 um,
+  where Magic's own rule starts at 10 um, and the VDD block stood 0.55 um from the plane. It now
+  stands 0.65 um away, and its TopVia1 region is drawn by hand to keep the 0.62 um it needs.
+- The kit's `cap_cmim` generator clamps w and l to 30 um, which caps one device at 1.37 pF. CVDD
+  passes `wmax` and `lmax` of 80 um. MIM.g allows 5625 um2, and MIMs need no slits (Slt.e1).
+
+The wiring capacitance on the RF nets, in fF, is the sum of the capacitors on each net in the
+netlist of `signoff extract signoff/lundet_core.toml rfcore`.
+
+| drawing | D | G1 | A |
+|---|---|---|---|
+| previous drawing, previous schematics | 30.9 | 19.7 | 15.0 |
+| first cut of this drawing | 28.1 | 21.7 | 14.6 |
+| A stack 2 um, gate bar 0.36 um, D bus up to Metal4 | 29.7 | 21.8 | 15.5 |
+| 1.2 um A stack, D bus on Metal2 and Metal3, MD1 and MD2 swapped in the first row, VBCS track 3 um over CC | 28.1 | 20.9 | 14.3 |
+| gate bar 0.3 um (this drawing) | 28.2 | 20.9 | 14.5 |
+
+G1 to VSS fell from 14.7 to 14.3 fF. G1 grew on D (2.8 against 2.4 fF), which is in parallel with
+Cc, and on VDD, SD and VB beside MD1's gate stubs, because MD1 now has three units instead of two.
+A to VSS fell from 10.9 to 8.7 fF, and A to D rose from 1.85 to 2.3 fF where the drains cross the
+bar. The total wiring capacitance rose from 434.9 to 753.9 fF, mostly on quiet nets: ITAIL's gates
+in the longer tail row (273 fF to VSS) and SD and SR under the capacitor plane.
+
+The core passes `signoff run signoff/lundet_core.toml` (DRC, LVS, extraction, the planted fault
+caught by LVS), with core_s11 at -14.80 dB (tt), -14.07 dB (slow), -13.90 dB (slow_hot) and
+-15.39 dB (fast). The rows below come from `signoff sim signoff/lundet.toml s11 rise --corner
+tt,fast -j 2`, on the extracted core and on the schematics (`--schematic`). Since extraction has no
+resistance, the loops do not show in them. The rise on the extracted core is 73% (tt) and 75%
+(fast) of the schematic's, against 75% and 74% for the previous drawing on its own schematics.
+
+| row | limit | extracted, tt | extracted, fast | schematic, tt | schematic, fast |
+|---|---|---|---|---|---|
+| rise | >= 12 mV | 23.54 mV | 18.89 mV | 32.36 mV | 25.08 mV |
+| s11 | <= -10 dB | -15.03 dB | -15.56 dB | -14.79 dB | -15.31 dB |
+| tap_min | >= 0.42 | 0.478 | 0.426 | 0.507 | 0.446 |
+| tap_max | <= 0.58 | 0.508 | 0.445 | 0.519 | 0.459 |
+| s11_10ghz (stretch) | <= -10 dB | -10.21 dB | -11.36 dB | -10.22 dB | -11.35 dB |
+
+The slow corners and the other rows have not been run on this core. The tap at fast sits 0.006
+above its limit, and the bridge has not been centred again on this load.
+
 ## Flow: the offset search through the stock OpenROAD flow
 
 `flow/run.sh` (or `make flow`) takes `rtl/sar_trim.sv` through OpenROAD-flow-scripts for
