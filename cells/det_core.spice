@@ -18,7 +18,7 @@ XMR1 VDD VB SR VSS sg13_lv_nmos w=36u l=0.75u ng=12
 XMR2 VDD VB SR VSS sg13_lv_nmos w=12u l=0.75u ng=4
 
 * TAILS
-* The pair's tail is four units of the diode, 34 uA, and the replica's eight. Less current moves the pair deeper into weak
+* The pair's tail is four units of the diode, 27 uA, and the replica's eight. Less current moves the pair deeper into weak
 * inversion, where its flicker falls against delta but the -10 dBm level compresses more. The
 * long units keep the tails' gm under the pair's, so little of their flicker reaches SD and SR.
 XTB ITAIL ITAIL VSS VSS sg13_lv_nmos w=24u l=6u ng=4   ; W/L 4 for headroom, 144 um2 for flicker
