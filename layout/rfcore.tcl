@@ -275,8 +275,10 @@ lead $r3_x $r3_top [expr {$top_y + 0.15}] $r3_w
 cut 2 $r3_x $top_y
 
 # COUPLING CAPACITOR
-# D climbs on one narrow stack into the top plate of CC, which stands over XM1 and RL.
-lassign [cap xdet_xcc [expr {$a_x + 3.2}] $cap_y $cc_w] cc_x cc_y - - cc_x2 cc_top
+# D climbs on one narrow stack into the top plate of CC, which stands over XM1 and RL. CC
+# keeps 5 um from CB, whose plate is A, because A's coupling to D and G1 is multiplied by
+# the stage's gain.
+lassign [cap xdet_xcc [expr {$a_x + 5.2}] $cap_y $cc_w] cc_x cc_y - - cc_x2 cc_top
 set d_x [expr {$cc_x - 6.0}]
 stack 3 5 $d_x [expr {($d_y1 + $d_y2) / 2.0}] 1.2
 via 5 $d_x [expr {($d_y1 + $d_y2) / 2.0}] 1.6
@@ -284,10 +286,6 @@ rect m6 [expr {$d_x - 1.13}] $d_y1 [expr {$d_x + 1.13}] [expr {$cap_y + 1.5}]
 
 # GATE RESISTOR
 lassign [res xdet_xrg [expr {$cc_x2 + 1.6}] [expr {$cap_y + 0.6}] $rg_w $rg_l] rg_x rg_top rg_bot
-set g1_y [expr {$rg_top + 0.62}]
-lead $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
-stack 2 5 $rg_x $g1_y 0.7
-rect m5 [expr {$cc_x2 - 1.0}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$g1_y + 0.4}]
 set vb_y [expr {$rg_bot - 0.7}]
 lead $rg_x $rg_bot [expr {$vb_y - 0.15}] $rg_w
 cut 2 $rg_x $vb_y
@@ -298,20 +296,23 @@ set pair_x [expr {$rg_x + 3.0}]
 set pair_end [expr {$pair_x + ([llength [lindex $pair_rows 0]] + 2) * $unit_pitch - $gap}]
 set row_h [expr {9 * $pitch + $pair_w + 1.8}]
 set below {VSS VDD SR SD}
-set above {VB VSS_GATE - G1}
-set left {VB - G1}
+set above {G1 - VB VSS_GATE}
+set left {VB}
 set right {VDD SD SR VSS}
 set i 1
 foreach net $left {set strap_x($net) [expr {$pair_x - $i * $pitch}]; incr i}
 set i 1
 foreach net $right {set strap_x($net) [expr {$pair_end + $i * $pitch}]; incr i}
+set g1_x [expr {$pair_x + 4 * $unit_pitch - $gap / 2.0}]   ;# between MD1's two columns
 
-# G1 loads D through Cc, so its tracks keep a spare track from their neighbours and every
-# track ends at the last device or strap on its net.
+# G1 loads D through Cc. Its track is the first over the gates, with a spare track above it,
+# and its strap stands between MD1's columns, so only the top row's track runs out to RG.
 for {set r 0} {$r < [llength $pair_rows]} {incr r} {
     set base [expr {$pair_y + $r * $row_h}]
     set span [dict create VSS [expr {$pair_x - 0.6}] VSS_GATE $strap_x(VSS)]
     foreach net [concat $left $right] {dict lappend span $net $strap_x($net)}
+    dict lappend span G1 $g1_x
+    if {$r == [llength $pair_rows] - 1} {dict lappend span G1 $rg_x}
     set tracks {}
     set i 0
     foreach net $below {dict set tracks $net [expr {$base + $i * $pitch}]; incr i}
@@ -354,9 +355,14 @@ for {set r 0} {$r < [llength $pair_rows]} {incr r} {
 }
 set pair_top [expr {[dict get $top_tracks VSS_GATE] + 0.2}]
 
-# gate straps, G1 up to the resistor head and VB down to its foot
-strap $strap_x(G1) [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {max($g1_y + 0.16, [dict get $top_tracks G1] + 0.2)}]
-rect m4 $rg_x [expr {$g1_y - 0.16}] $strap_x(G1) [expr {$g1_y + 0.16}]
+# gate straps, G1 between the rows and VB down to RG's foot, and RG's head on the top G1 track
+strap $g1_x [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {[dict get $top_tracks G1] + 0.2}]
+cut 3 $g1_x [dict get $bottom_tracks G1]
+cut 3 $g1_x [dict get $top_tracks G1]
+set g1_y [dict get $top_tracks G1]
+lead $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
+stack 2 5 $rg_x $g1_y 0.7
+rect m5 [expr {$cc_x2 - 1.0}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$g1_y + 0.4}]
 strap $strap_x(VB) [expr {$vb_y - 0.2}] [expr {[dict get $top_tracks VB] + 0.2}]
 track [expr {$rg_x - 0.2}] [expr {$strap_x(VB) + 0.2}] $vb_y
 cut 3 $strap_x(VB) $vb_y
