@@ -65,21 +65,23 @@ Extraction gives capacitance only, so the resistance of each RF current loop is 
 from the kit's typical figures (`doc/design_notes.md`). XM1's sources reach the VSS pin through
 0.27 ohm and its drains reach RL through 0.76 ohm. Every other supply return is under 0.5 ohm.
 
-The core measures 11222 um2 (`rfcore.area_um2`) and carries 753.9 fF of extracted wiring
-capacitance (`rfcore.wiring_fF`), of which 28.2 fF is on D, 20.9 fF on G1 and 14.5 fF on A. It
-passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads -13.90 dB at worst
-(slow_hot, `signoff run signoff/lundet_core.toml`). The rows below were run on the extracted core
-(`signoff sim signoff/lundet.toml s11 rise --corner tt,fast -j 2`), with the other blocks as
-schematics, and beside them on the schematics with `--schematic`. The other rows and the slow
-corners have not been run on this core yet.
+The core measures 11222 um2 (`rfcore.area_um2`) and carries 753.7 fF of extracted wiring
+capacitance (`rfcore.wiring_fF`), of which 28.1 fF is on D, 19.3 fF on G1 and 14.4 fF on A. Most of
+what is left on D and G1 sits in XM1's own contact strips and on CC's plates (`doc/design_notes.md`).
+It passes DRC and LVS, its planted fault is caught, and its own row core_s11 reads -13.91 dB at worst
+(slow_hot, `signoff run signoff/lundet_core.toml`). The extracted rows below were run on the
+extracted core (`signoff sim signoff/lundet.toml s11 rise --corner tt,slow_hot,fast -j 2`), with the
+other blocks as schematics. The schematic columns are from an earlier run with `--schematic` and
+were not repeated. tap_max and s11_10ghz miss at slow_hot, as they did on the previous drawing. The
+other rows and the slow corner have not been run on this core yet.
 
-| row | limit | extracted, tt | extracted, fast | schematic, tt | schematic, fast |
-|---|---|---|---|---|---|
-| rise | >= 12 mV | 23.54 mV | 18.89 mV | 32.36 mV | 25.08 mV |
-| s11 | <= -10 dB, 1 to 6 GHz | -15.03 dB | -15.56 dB | -14.79 dB | -15.31 dB |
-| tap_min | >= 0.42 | 0.478 | 0.426 | 0.507 | 0.446 |
-| tap_max | <= 0.58 | 0.508 | 0.445 | 0.519 | 0.459 |
-| s11_10ghz (stretch) | <= -10 dB to 10 GHz | -10.21 dB | -11.36 dB | -10.22 dB | -11.35 dB |
+| row | limit | extracted, tt | extracted, slow_hot | extracted, fast | schematic, tt | schematic, fast |
+|---|---|---|---|---|---|---|
+| rise | >= 12 mV | 23.63 mV | 18.92 mV | 18.85 mV | 32.36 mV | 25.08 mV |
+| s11 | <= -10 dB, 1 to 6 GHz | -15.03 dB | -14.23 dB | -15.56 dB | -14.79 dB | -15.31 dB |
+| tap_min | >= 0.42 | 0.478 | 0.554 | 0.426 | 0.507 | 0.446 |
+| tap_max | <= 0.58 | 0.508 | 0.584 | 0.445 | 0.519 | 0.459 |
+| s11_10ghz (stretch) | <= -10 dB to 10 GHz | -10.21 dB | -9.09 dB | -11.36 dB | -10.22 dB | -11.35 dB |
 
 The T-coil was sized on the extracted load of the previous drawing, and the T-coil sizing module's
 own check of a +-10% spread of every passive no longer passes (`doc/design_notes.md`). The picture

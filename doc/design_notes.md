@@ -533,14 +533,16 @@ contacts weigh each strip by the square of its share of the current (the end str
 | CVDD's bottom plate to the VSS pin | the plane (0.044), Via4, Via3 and Via2 of 525 cuts each (0.051), the bus (0.03) | 0.13 ohm |
 | CVDD's top plate to the VDD pin | TopMetal1 16.8 um wide (0.02), 19 TopVia1 (0.116), Via4, Via3 and Via2 of 120 cuts each (0.225) | 0.36 ohm |
 
-The gate paths carry only the current of the capacitance they drive. A reaches XM1's gates from
-CB's plate through 6.4 ohm (Metal5 1.3 um wide, four levels of 9 cuts, and the 0.3 um bar fed from
-its left end), D reaches CC's top plate through 2.6 ohm, and RFIN and B reach the bridge's top
-plates through 1.1 and 0.7 ohm. Each is under 3% of the reactance it feeds at 6 GHz. G1 keeps the
-single cuts and 0.32 um tracks of the previous drawing, because metal there loads D through Cc. Its
-path to MD1's gates counts about 23 ohm, 6% of their reactance (about 68 fF) at 6 GHz, which lowers
-their swing by under 0.2%. XMB's source returns through about 5 ohm at 0.18 mA, a drop of 0.9 mV
-against 0.6 mV at XM1's sources (2.1 mA), so the mirror sees 0.3 mV between them.
+The gate paths carry only the current of the capacitance they drive. A reaches XM1's gates from CB's
+plate through 6.4 ohm (Metal5 1.3 um wide, four levels of 9 cuts, and the 0.3 um bar fed from its
+left end), D reaches CC's top plate through 2.6 ohm, and RFIN and B reach the bridge's top plates
+through 1.1 and 0.7 ohm. Each is under 3% of the reactance it feeds at 6 GHz. G1 keeps single cuts
+and 0.32 um tracks, because metal there loads D through Cc. Its path from CC's plate to MD1's gates
+counts about 12 ohm to the two units of the upper row and 19 ohm to the unit of the lower row, which
+hangs on a further strap with a cut at each end. That is at most 5% of their reactance (about 68 fF)
+at 6 GHz, and it lowers their swing by under 0.2%. XMB's source returns through about 5 ohm at
+0.18 mA, a drop of 0.9 mV against 0.6 mV at XM1's sources (2.1 mA), so the mirror sees 0.3 mV between
+them.
 
 These failures came up on the way.
 
@@ -562,7 +564,8 @@ netlist of `signoff extract signoff/lundet_core.toml rfcore`.
 | first cut of this drawing | 28.1 | 21.7 | 14.6 |
 | A stack 2 um, gate bar 0.36 um, D bus up to Metal4 | 29.7 | 21.8 | 15.5 |
 | 1.2 um A stack, D bus on Metal2 and Metal3, MD1 and MD2 swapped in the first row, VBCS track 3 um over CC | 28.1 | 20.9 | 14.3 |
-| gate bar 0.3 um (this drawing) | 28.2 | 20.9 | 14.5 |
+| gate bar 0.3 um | 28.2 | 20.9 | 14.5 |
+| G1 track first over the gates, G1 strap between MD1's columns, CC 2 um further from CB (this drawing) | 28.1 | 19.3 | 14.4 |
 
 G1 to VSS fell from 14.7 to 14.3 fF. G1 grew on D (2.8 against 2.4 fF), which is in parallel with
 Cc, and on VDD, SD and VB beside MD1's gate stubs, because MD1 now has three units instead of two.
@@ -570,23 +573,75 @@ A to VSS fell from 10.9 to 8.7 fF, and A to D rose from 1.85 to 2.3 fF where the
 bar. The total wiring capacitance rose from 434.9 to 753.9 fF, mostly on quiet nets: ITAIL's gates
 in the longer tail row (273 fF to VSS) and SD and SR under the capacitor plane.
 
+The last row moved only G1. Its track in each row of the pair array is now the first over the gates,
+with the spare track above it, so MD1's gate stubs are 0.9 um long instead of 2.7 um, and the row
+below no longer ends next to the VSS track of the row above. A Metal4 strap between MD1's two
+columns joins the rows, and only the upper row's track runs out to RG, whose head now stands on it.
+CC moved 2 um away from CB, whose plate is A. G1 to VSS fell from 14.3 to 12.1 fF, while G1 to VB,
+SD and VDD rose by 0.55 fF where the track crosses the other gate stubs. A to G1 fell from 0.26 to
+0.17 fF and D to B from 0.34 to 0.25 fF. The total wiring capacitance is now 753.7 fF. The CS stage,
+the bus and every supply return stay as they were drawn, so the loop table above still holds, and a
+comparison of the two GDS files shows no change in any of its paths.
+
+Most of the rest is bound to the devices rather than the wiring. We split each net into labelled
+pieces in trial drawings and extracted them with the same Magic commands (sums to VSS, in fF, on the
+previous drawing).
+
+| net | piece | to VSS |
+|---|---|---|
+| D | XM1's own drain and source contact strips, Metal1 0.25 um apart along all 79.2 um of width | 14.7 |
+| D | CC's top plate, whose edge field reaches past the 0.6 um margin of the bottom plate | 3.1 |
+| D | RL's head and the D bus beside it | 2.2 |
+| D | the D bus over XM1 | 1.6 |
+| G1 | CC's bottom plate, with RG's head and the Metal5 link | 8.1 |
+| G1 | MD1's gate bars and stubs | 3.3 |
+| G1 | the straps and tracks in the pair array | 2.8 |
+| A | XM1's gate bar, its poly and the A stack | 5.2 |
+| A | the bridge's bottom plates | 3.5 |
+
+Magic's extraction counts coupling out to 8 um, so a gap of 1 um to VSS metal still leaves about a
+quarter of the coupling at 0.3 um. Of XM1's 14.7 fF, 0.8 fF is to the VSS bus 0.25 um below the
+strip ends. Raising XM1 1 um off the bus would remove most of it for 0.03 ohm more on the source
+loop, and it has not been drawn. These trials gave little or nothing and were not kept.
+
+- XM1 as 12 fingers of 6.6 um, XMB as one finger of 6.6 um. D fell to 26.4 fF (20.7 fF to VSS) and
+  A to 11.9 fF (1.5 fF of it to D), because the gate bar and the drain crossings halve. The source
+  loop then counts 0.42 ohm, since the longer Metal1 strips and half as many Via1 under XM1 carry the
+  same current, and the gate poly 9.9 ohm against 2.5 ohm (7 ohm a square, contacted at one end).
+  The 6.6 um fingers also need 13 mV less Vgs, so the replica sets VG and D 13 mV lower at tt and
+  the stage draws 2.3% more current. T = 2|V(D)| at 6 GHz in an AC run of the `s11` deck rose 4.2%
+  at tt, but 3.3% of that is the bias, seen as well at 1 GHz. With the counted source, gate and
+  drain resistance added as lumped resistors, T at 6 GHz over T at 1 GHz came out 0.6% below that
+  of the 24-finger stage with the same G1 wiring. A bias change of this kind, if wanted, belongs to
+  the schematic.
+- The D bus 1.0 um over the gate bar instead of 0.4 um. A to D fell by 0.18 fF and T rose 0.1%.
+- The D bus on Metal3 and Metal4. D to VSS rose by 0.2 fF.
+- RL 1 or 2 um further from XRLB1, or 0.6 um lower. The 0.95 fF beside RL's head is to a floating
+  node that Magic makes of RL's body, and it did not move.
+- CC lowered over the D bus and RL. G1 lost 1.4 fF to VSS and took 3.7 fF to VDD and the load
+  row's nets.
+- A Metal5 margin of 1 to 4 um around CC's bottom plate. G1 to VSS rose faster than D to VSS fell.
+- G1's strap, or its link from RG, on Metal5. Each changed G1 by about 0.1 fF in all.
+
 The core passes `signoff run signoff/lundet_core.toml` (DRC, LVS, extraction, the planted fault
-caught by LVS), with core_s11 at -14.80 dB (tt), -14.07 dB (slow), -13.90 dB (slow_hot) and
+caught by LVS), with core_s11 at -14.80 dB (tt), -14.07 dB (slow), -13.91 dB (slow_hot) and
 -15.39 dB (fast). The rows below come from `signoff sim signoff/lundet.toml s11 rise --corner
-tt,fast -j 2`, on the extracted core and on the schematics (`--schematic`). Since extraction has no
-resistance, the loops do not show in them. The rise on the extracted core is 73% (tt) and 75%
-(fast) of the schematic's, against 75% and 74% for the previous drawing on its own schematics.
+tt,slow_hot,fast -j 2` on the extracted core, for this drawing and for the previous one, run on the
+same branch. Since extraction has no resistance, the loops do not show in them. The AC run above
+puts T at 6 GHz 0.47% (tt), 0.55% (slow_hot) and 0.40% (fast) above the previous drawing's. The
+schematic runs were not repeated.
 
-| row | limit | extracted, tt | extracted, fast | schematic, tt | schematic, fast |
-|---|---|---|---|---|---|
-| rise | >= 12 mV | 23.54 mV | 18.89 mV | 32.36 mV | 25.08 mV |
-| s11 | <= -10 dB | -15.03 dB | -15.56 dB | -14.79 dB | -15.31 dB |
-| tap_min | >= 0.42 | 0.478 | 0.426 | 0.507 | 0.446 |
-| tap_max | <= 0.58 | 0.508 | 0.445 | 0.519 | 0.459 |
-| s11_10ghz (stretch) | <= -10 dB | -10.21 dB | -11.36 dB | -10.22 dB | -11.35 dB |
+| row | limit | tt, previous | tt | slow_hot, previous | slow_hot | fast, previous | fast |
+|---|---|---|---|---|---|---|---|
+| rise | >= 12 mV | 23.42 mV | 23.63 mV | 18.73 mV | 18.92 mV | 18.69 mV | 18.85 mV |
+| s11 | <= -10 dB | -15.03 dB | -15.03 dB | -14.22 dB | -14.23 dB | -15.56 dB | -15.56 dB |
+| tap_min | >= 0.42 | 0.478 | 0.478 | 0.554 | 0.554 | 0.426 | 0.426 |
+| tap_max | <= 0.58 | 0.508 | 0.508 | 0.585 | 0.584 | 0.445 | 0.445 |
+| s11_10ghz (stretch) | <= -10 dB | -10.21 dB | -10.21 dB | -9.09 dB | -9.09 dB | -11.36 dB | -11.36 dB |
 
-The slow corners and the other rows have not been run on this core. The tap at fast sits 0.006
-above its limit, and the bridge has not been centred again on this load.
+tap_max misses its limit at slow_hot on both drawings, and s11_10ghz misses there too. The bridge
+has not been centred again on this load, so the tap at fast still sits 0.006 above its limit. The
+slow corner and the other rows have not been run on this core.
 
 ## Flow: the offset search through the stock OpenROAD flow
 
