@@ -1,5 +1,5 @@
 # SIZES
-set cab_w 9.534                       ;# tcoil XCA and XCB
+set cab_w 9.43                       ;# tcoil XCA and XCB
 set r1_w 5.0;    set r1_l 2.043       ;# tcoil XR1
 set r2_w 5.0;    set r2_l 1.250       ;# tcoil XR2
 set r3_w 0.5;    set r3_l 9.567       ;# tcoil XR3

@@ -204,17 +204,18 @@ def size(r1, amplifier, r3, c_in=0.0, c_b=0.0, z0=Z0, band=BAND, target=0.5, che
 
 
 # THE CHANNEL
-# cs_amp's input at tt on the extracted core, fitted from 1 to 6 GHz with the bridge and R3 taken
-# off A in the s11 deck. It holds A's wiring and its coupling to D.
+# cs_amp's input at tt on the extracted core, fitted from 1 to 6 GHz with A driven at its operating
+# point and the bridge and R3 taken off it. It holds A's wiring and its coupling to D.
 # RFIN and B carry their extracted wiring, and B the inductor's 15 fF lead as well.
-CHANNEL_AMPLIFIER = Amplifier(c_gs=41.98e-15, c_gd=53.36e-15, drain_gain=3.657, drain_pole=5.552e9)
+CHANNEL_AMPLIFIER = Amplifier(c_gs=54.32e-15, c_gd=43.97e-15, drain_gain=4.196, drain_pole=4.707e9)
 CHANNEL_R1 = 120.0
 CHANNEL_R3 = 5e3
-CHANNEL_C_IN = 3.4e-15
-CHANNEL_C_B = 18.3e-15
-# On the extracted core the corners move the tap from 0.025 below its least tt value to 0.07 above
-# its greatest (s11 bench, four corners), and a tt centre of 0.476 leaves equal room at both ends.
-CHANNEL_TAP = 0.476
+CHANNEL_C_IN = 4.9e-15
+CHANNEL_C_B = 20.2e-15
+# On the extracted core the corners move the tap from 0.05 below its least tt value to 0.08 above
+# its greatest (s11 bench, four corners), which fills the window, and a tt centre of 0.485 leaves
+# about 0.002 at both ends.
+CHANNEL_TAP = 0.4848
 
 
 def channel():
