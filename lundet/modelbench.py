@@ -1,6 +1,5 @@
 """The model bench: block runs at the corner, the channel model, its calibrated error and its check."""
 
-import argparse
 import json
 import sys
 
@@ -216,18 +215,13 @@ def check_report(channel, measured, drift):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="The channel model from block runs at the corner.")
-    parser.add_argument("--blocks", action="store_true",
-                        help="the block runs' figures alone, without the check on transistors")
-    args = parser.parse_args(argv)
+def main():
     try:
         header, netlist, folder = blockruns.environment()
         channel, blocks = build(folder, header, netlist)
         lines, curves = report(channel, blocks)
-        if not args.blocks:
-            measured, drift = transistor_check(folder, header, netlist)
-            lines += check_report(channel, measured, drift)
+        measured, drift = transistor_check(folder, header, netlist)
+        lines += check_report(channel, measured, drift)
     except (RunError, model.ModelError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -379,25 +379,6 @@ def test_check_report_adds_the_match():
     assert figures["check_drift_pct"] == pytest.approx(0.2)
 
 
-@pytest.mark.parametrize("argv, checked", [(["--blocks"], False), ([], True)])
-def test_the_block_bench_leaves_out_the_check(monkeypatch, tmp_path, capsys, argv, checked):
-    channel = flat_channel()
-    calls = []
-    monkeypatch.setattr(blockruns, "environment", lambda: (tmp_path, tmp_path, tmp_path))
-    monkeypatch.setattr(modelbench, "build", lambda *args: (channel, {"misfit": 0.001, "drift": 0.002}))
-
-    def check(*args):
-        calls.append(args)
-        return channel.rise(4e9, np.array(modelbench.MATCH_DBM)), 0.002
-
-    monkeypatch.setattr(modelbench, "transistor_check", check)
-    assert modelbench.main(argv) == 0
-    figures = printed(capsys.readouterr().out.splitlines())
-    assert bool(calls) == checked
-    assert ("match_db" in figures) == checked
-    assert "cal_error_db" in figures and (tmp_path / "model.json").is_file()
-
-
 @pytest.mark.parametrize("deck", ["detector.sp", "channel.sp"])
 def test_decks_drive_twice_the_incident_wave(deck):
     # 0 dBm on 50 ohm is 0.3162 V of incident wave, so the EMF behind 50 ohm is 0.6325 V
