@@ -14,7 +14,10 @@ carries its fix unless the table says otherwise. The comparator as built (a Stro
 dynamic preamplifier) was then read against the specification by one more fresh reviewer, who ran
 its bench and decks of its own and found C1. For milestone 0.3 one more fresh reviewer read the
 channel model and its bench against the specification, re-ran its decks with longer levels and at
-6 GHz, and found M1 to M7.
+6 GHz, and found M1 to M7. A review of milestones 0.2 and 0.3, which read every file and ran
+the clean-clone CI, found G1 to G9. For milestone 0.4 the front end changed (the CS stage biased by
+a replica of itself, a narrower reference device in the pair), and one fresh reviewer, given the
+specification and the changed plan, found V1 to V4 with hand calculations and decks of its own.
 
 .. list-table::
    :header-rows: 1
@@ -297,3 +300,102 @@ channel model and its bench against the specification, re-ran its decks with lon
      - minor
      - The error is unbounded level by level.
      - ``tests/test_model.py``.
+   * - G1
+     - XM1's 2.6 mA and XMB's source left the drawn core's source track through one Metal4 strap
+       with a single Via3 cut at each end, about 26 ohm that extraction cannot see. With 27 ohm
+       inserted T at 4 GHz fell from 1.99 to 1.44 at tt, and the rise at fast stood for about
+       9.7 mV against the 12 mV row.
+     - serious
+     - Every RF loop of the core redrawn with via arrays on each level and wide metal, a local VDD
+       to VSS capacitor inside the core, and each loop's resistance counted in the design notes.
+     - The core run with each counted resistance inserted (design notes).
+   * - G2
+     - At slow D idled at 0.273 V against XM1's Vdsat of 0.207 V, so at -10 dBm and 1 GHz the stage
+       ran into triode and made 15.7 of the 16.0 % compression, which no larger pair could mend.
+     - serious
+     - The CS stage is biased by a replica of itself (two fingers of XM1 under twelve units of RL,
+       diode connected), so D sits at XM1's Vgs at every corner.
+     - Row ``cs_headroom`` (XM1's drain at its lowest under -10 dBm at 1 GHz, less its Vdsat, at
+       least 100 mV) at four corners.
+   * - G3
+     - The calibrated error averaged each calibration reading over 1 ms, which the specification
+       does not allow. With three independent 10 us readings the 0.3 design read 0.53 to 0.81 dB.
+     - serious
+     - The row judges three 10 us readings with independent noise, flicker from 1 Hz. The figure
+       for three readings inside one 1 ms frame is printed beside it.
+     - ``tests/test_model.py`` (known spectra for both schedules, a factor of 2, swapped weights),
+       and the ``cal_error`` row.
+   * - G4
+     - ``make demo`` stopped on a fresh clone, because it did not draw the core first.
+     - serious
+     - Every target that simulates the channel depends on the layout, and ``.ci/run`` runs
+       ``make demo`` on its clean checkout.
+     - ``.ci/run``.
+   * - G5
+     - The datasheet and the crossings table decided met or not met with their own copy of
+       signoff's rules and parsed signoff's printed lines, and printed a figure that signoff had
+       refused.
+     - serious
+     - The datasheet copies signoff's statuses and figures from ``report.json`` and
+       ``values.csv``, names the run by the commit recorded beside it, and prints what signoff did
+       not measure as not measured. The crossings table lists each run's ``values.csv`` and
+       ``table.md``. The judging code and its tests are gone.
+     - ``tests/test_datasheet.py``, ``tests/test_crossings.py``.
+   * - G6
+     - No planted circuit fault moved a figure of the model.
+     - serious
+     - Not fixed. A fault can name a row of the model bench only once the calibrated error is met,
+       and it still misses at slow_hot. The op-amp fault's first lines now say that it moves the
+       noise row, and the item stands in ``signoff/pending`` (``model-fault``).
+     - ``signoff/pending``.
+   * - G7
+     - A tap-window test could not fail, the worst-of asserts never ran, and the test on the
+       channel's own load had been replaced by one that passes.
+     - serious
+     - The test starts from a network that passes ``check()``, the worst-of picks are tested in
+       both orders, and the channel-load case is back as a listed miss.
+     - ``tests/test_tcoil.py``.
+   * - G8
+     - ``lundet/noise.py`` skipped its cross-check without the total, ``flow/run.sh`` set a machine
+       path as TMPDIR, the table named a row for compression that is printed only, ``make
+       crossings`` left out three benches, and ``make datasheet`` stamped HEAD whatever run it read.
+     - minor
+     - Each mended: a clear failure, a TMPDIR from mktemp, P3's entry corrected, every bench with
+       corners in ``make crossings`` with its commit named, and the run's own commit in the
+       datasheet.
+     - ``tests/test_noise.py``, ``tests/test_flow.py``, ``tests/test_crossings.py``,
+       ``tests/test_datasheet.py``.
+   * - V1
+     - The changed plan budgeted the calibrated error on the schematic with the old T-coil: 0.49 dB
+       at slow_hot and 0.45 dB at fast, already above its 0.4 dB target, while extraction had taken
+       T at 6 GHz down by 17 % on the 0.3 core, so the noise term grows by about 1.45.
+     - serious
+     - Every figure of record is taken on the extracted core. The noise was
+       lowered further (the level amplifier), G1 redrawn and the T-coil centred again on the
+       extracted load. The row still misses at slow_hot (0.07 dB over), which the design notes
+       record with three attempts.
+     - ``cal_error`` row at four corners on the extracted core; the design notes' attempts.
+   * - V2
+     - The plan's budget of 1 ohm for XM1's source return moves the stage's gain by 2 to 3 %, which
+       fails its own 2 % check. XMB had no matching source resistance.
+     - minor
+     - A budget of 0.5 ohm for the source return. The drawn path counts 0.27 ohm.
+     - The core run with the counted resistances inserted (design notes).
+   * - V3
+     - With one finger in XMB, a +3 sigma threshold draw lowers D by 64 mV at fast, where D's
+       headroom is least (0.143 V before the draw).
+     - minor
+     - XMB is two fingers under twelve RL units, which halves the variance. The headroom of XM1 is a
+       row of our own at four corners.
+     - ``cs_headroom`` row at four corners.
+   * - V4
+     - Drawn as one strip 24 times RL's length, the replica load sets a ratio near 21, because each
+       rppd head adds about 34 ohm, and D falls by about 50 mV.
+     - minor
+     - The replica load is twelve units identical to RL, in series, drawn in one row with RL.
+     - LVS of the drawn core; ``cs_headroom`` row.
+   * - G9
+     - VREF is a pin and part of Rf, and no bench loads it as an ADC would.
+     - minor now
+     - Not fixed here: milestone 0.5 buffers the pin or states the largest ADC load.
+     - None yet.

@@ -4,50 +4,60 @@ lundet is a 1 to 6 GHz RF power-detector channel for one detector port of a six-
 on a wearable tissue-sensing chip. It turns the RF power at its 50 ohm input into a DC voltage above
 a reference, which a two-point calibration turns into power. It is built on IHP SG13G2 with the
 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, and works from 1.08 to 1.32 V
-and -10 to 85 C. This release is milestone 0.3: the whole channel in transistors at every corner and
-over mismatch, with its RF core drawn, extracted and simulated again, a model of the channel built
-from block runs at each corner that gives the calibrated error, and the search logic with its
-testbench, reset test and route through the kit's stock flow. The datasheet is
-`doc/datasheet.md`. The calibrated error misses 0.5 dB at three corners (below).
+and -10 to 85 C. This release is milestone 0.4: the front end redesigned so that its gain holds
+over the corners (the CS stage biased by a replica of itself, a pair whose driven device carries
+most of the tail), the RF core redrawn around its RF current loops, and the calibrated error judged
+on three 10 us readings as the specification gives it. The whole channel runs in transistors at
+every corner and over mismatch on the extracted core, a model built from block runs at each corner
+gives the calibrated error, and the search logic has its testbench, reset test and route through
+the kit's stock flow. The datasheet is `doc/datasheet.md`. The calibrated error misses 0.5 dB at
+slow_hot (below).
 
 ## Design
 
 ```
-               L (lumped, 2.19 nH, Q = 10 at 5 GHz)
+               L (lumped, 2.17 nH, Q = 10 at 5 GHz)
   RFIN o──┬──────UUU──────┬ B             quasi T-coil: R1 || R2 = 50 ohm at low frequency,
           R1 ──┐     ┌── R2               Ca and Cb carry the signal around L at high frequency,
           │    Ca    Cb   │               and their middle node A takes half the incident wave
          VSS   └─ A ─┘   VSS
                   │
-                  R3 (5 kohm) ── VBCS
+                  R3 (5 kohm) ── VBCS ── replica of XM1 and RL (diode, 1:12)
                   │
-             cs_amp ── Cc ──► MD1 ─┐
-                       VB ──► MD2 ─┴─ SD    pair near weak inversion: SD rises by v^2 I''/(8 I')
-                       VB ──► MR1, MR2 ── SR   matched replica, no RF
+             XM1, RL ── D ── Cc ──► MD1 ─┐     MD1 : MD2 = 3 : 1 by finger count
+                       VB ──────────► MD2 ─┴─ SD    SD rises by about v^2 I''/(8 I')
+                       VB ──► MR1, MR2 ── SR   replica at twice the pair, no RF
 
-  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 8)
+  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 5.5)
   trim_dac ──► inverting summing node      comparator (VOUT against VREF) ──► sar_trim ──► code
-  bias_ref (bias_core, level_amp) ──► IBCS, ITAIL, IOA, IDAC, VB, VCM = VDD/3
+  bias_ref (bias_core, level_amp) ──► ITAIL, IOA, IDAC, VB, VCM = VDD/3
 ```
 
 The quasi T-coil follows C. Li, "Circuit Modules for Broadband CMOS Six-Port Systems" (PhD
 dissertation, Clemson University, 2010), chapter 3, section II. With R3 of 5 kohm the tap is the
-capacitive divider 2C/(2C + C_A), so the detector hears the same share of the incident wave from 1
-to 6 GHz. The embedded common-source amplifier (2.6 mA at tt) drives one gate of a source-coupled
-NMOS pair whose common source rises with the square of the carrier. The pair runs near weak
-inversion (12/0.75 um devices at 14.5 uA each), where I''/I' is about three times its value at a Vov
-of 0.2 V, because the noise at the bottom of the calibrated range is set against that rise. A
-replica pair with no RF sets the zero, so the pair's Vgs cancels over process, supply and
-temperature. A Miller two-stage amplifier with a large PMOS input pair (192/2 um) and matched `rppd`
-resistors (Rin 7.5 kohm, Rf 75 kohm, with lead capacitors across both Rf) forms the difference.
+capacitive divider 2C/(2C + C_A), so the detector hears about half the incident wave from 1 to
+6 GHz. The embedded common-source amplifier XM1 (24 fingers of 3.3/0.13 um, 2.1 mA at tt) is biased
+by two of its own fingers under twelve units of its load RL, diode connected, so its drain D sits at
+its own Vgs at every corner and the drop on RL is VDD - Vgs. D then keeps the -10 dBm swing out of
+triode at slow, and the stage's gain is highest at fast, where the tap is lowest.
+
+The amplified carrier drives one gate of a source-coupled NMOS pair near weak inversion whose common
+source rises with the square of the carrier. MD1 has three times MD2's fingers at one length, so it
+carries three quarters of the 27 uA tail, which gives more rise for a given swing and less
+compression at -10 dBm. A replica pair at twice the pair's size on twice the tail sets the zero, so
+the pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with a
+large PMOS input pair (192/2 um) and matched `rppd` resistors (Rin 7.5 kohm, Rf 50 kohm, with lead
+capacitors across both Rf) forms the difference. G is set so that -10 dBm at 1 GHz, where T is
+highest, stays under the output's swing at slow.
 
 At power-up, with RF off, a StrongARM comparator behind a dynamic preamplifier (which amplifies the
 difference and lifts the common mode from VDD/3 before the latch fires) and the
 successive-approximation search in `rtl/sar_trim.sv` set a 6-bit current DAC so that VOUT equals
-VREF. The search truncates, so a half-unit source in the DAC is dumped once CAL_DONE rises, which
-centres the residual. The bias holds VB's level node at 7/30 of VDD with a small loop, whose
-amplifier (`level_amp`) is a block of its own so that its loop gain can be measured with its real
-loads.
+VREF. A fixed sink in the DAC cancels the output's systematic offset against VREF, so the search
+starts near the middle of its range. The search truncates, so a half-unit source in the DAC is
+dumped once CAL_DONE rises, which centres the residual. The bias holds VB's level node at 7/30 of
+VDD with a small loop, whose amplifier (`level_amp`) is a block of its own so that its loop gain can
+be measured with its real loads.
 
 ## Layout
 
@@ -94,10 +104,10 @@ is made by `make picture` from that GDS.
 `lundet/model.py` gives the output for incident power P at frequency f as
 VOUT = VREF + G delta(a) + residual, with a = T(f) sqrt(2 Z0 P), where T is the tap times the CS
 gain, delta(a) = c1 a^2 + c2 a^4 + c3 a^6 + c4 a^8 is the pair's mean shift with its
-compression, and the residual is what the trim leaves. A reading is a 10 us average, and its noise is sigma of that
-average from `.noise` with flicker from 1 Hz. The `model` bench (`lundet/modelbench.py`, decks in
-`benches/model`) takes every parameter from block runs at the corner it is given, with the drawn
-core where the configuration has its layout:
+compression, and the residual is what the trim leaves. A reading is a 10 us average, and its noise
+is sigma of that average from `.noise` with flicker from 1 Hz. The `model` bench
+(`lundet/modelbench.py`, decks in `benches/model`) takes every parameter from block runs at the
+corner it is given, with the drawn core where the configuration has its layout:
 
 | parameter | block run |
 |---|---|
@@ -105,13 +115,17 @@ core where the configuration has its layout:
 | delta(a) | the drawn core fed at RFIN, eight levels of 60 ns at 4 GHz, open-circuit shift of SD and SR |
 | G | the difference amplifier, fbnet, op-amp, DAC and bias, driven by the pair's Thevenin source |
 | step, untrimmed offset | operating points of the channel at codes 0, 32 and 63 |
-| sigma | `.noise` of the whole channel at rest, 10 us and 1 ms boxcar windows |
+| sigma | `.noise` of the whole channel at rest, weighted by the 10 us boxcar |
 
-It calibrates each frequency with a straight line through the readings at -24 and -12 dBm (each
-averaged 1 ms), reads -26 to -10 dBm in 1 dB steps, and passes the noise of the reading and of both
-calibration readings through the two-point formula at 3 sigma. The same bench runs the whole channel
-on transistors at -26, -18 and -10 dBm and 4 GHz (250 ns a level) and reports the largest
-difference from the model (`model_match`). The error without noise is printed beside the row.
+It calibrates each frequency with a straight line through the readings at -24 and -12 dBm, reads
+-26 to -10 dBm in 1 dB steps, and passes the noise of the reading and of both calibration readings,
+each one 10 us average with independent noise, through the two-point formula at 3 sigma. Beside the
+row it prints the same figure for three readings inside one 1 ms frame (low calibration reading at
+0, the reading at 495 us, the high one at 990 us), from the output spectrum through the two-point
+weights and the readings' times, and T at 1, 4 and 6 GHz with its spread. The same bench runs the
+whole channel on transistors at -26, -18 and -10 dBm and 4 GHz (250 ns a level) and reports the
+largest difference from the model (`model_match`). The error without noise is printed beside the
+row.
 
 ## Pins
 
@@ -210,7 +224,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
 - `make demo` runs the channel at tt: power-up, the offset search, then a power sweep at 4 GHz. It
   prints a table and writes `build/demo/table.md` and `build/demo/sweep_tt.png`.
 - `make test` runs the tests as CI does: the Python tests, then `signoff run` on each configuration
-  in `signoff/`. `.ci/run` calls it, and prints `signoff/pending` and its own wall time.
+  in `signoff/`. `.ci/run` calls it and then `make demo`, and prints `signoff/pending` and its own
+  wall and CPU time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
 - `make logic` runs the search logic's testbench and reset test in Icarus (`tb/run.sh`, the `logic`
@@ -219,10 +234,13 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   routing violations and the setup and hold slack at the flow's slow and fast corners.
 - `make noise` runs the `.noise` estimate of the 10 us average at tt and slow_hot, and writes each
   block's and the ten largest devices' shares of its variance to `build/noise/`.
-- `make crossings` runs each block's shortest bench once at the crossings of the specification's
-  ranges (`crossings/lundet.toml`, outside CI) and writes `doc/crossings.md`.
+- `make crossings` runs every bench of `signoff/lundet.toml` that has corners once at each crossing
+  of the specification's ranges (`crossings/lundet.toml`, outside CI), and writes
+  `doc/crossings.md` from each run's own `values.csv` and `table.md`, with the commit it ran on.
 - `make datasheet` writes `doc/datasheet.md` and its curves from finished runs of `signoff run` in
-  `build/signoff/lundet` and `build/signoff/lundet_core`. It is not part of `make test`.
+  `build/signoff/lundet` and `build/signoff/lundet_core`, copying signoff's own statuses and
+  figures. `make signoff` records the commit of each run beside it (`build/signoff/NAME.commit`),
+  and the datasheet names that run. It is not part of `make test`.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at

@@ -803,8 +803,10 @@ core is the extracted one. For incident power P at frequency f:
 - The residual follows the search, which sees half a step less until CAL_DONE. The step is
   (VOUT at code 63 - VOUT at code 0) / 63 from two operating points.
 - Noise is ngspice's `.noise` at VOUT of the whole channel at rest, weighted by the boxcar of the
-  averaging window, with flicker from 1 Hz. A reading is a 10 us average and each calibration
-  reading a 1 ms average. The 1 kHz figure is printed beside it.
+  averaging window, with flicker from 1 Hz. At milestone 0.3 a reading was a 10 us average and
+  each calibration reading a 1 ms average, which the specification does not allow. From 0.4 on
+  the reading and both calibration readings are each one 10 us average (see the last model note).
+  The 1 kHz figure is printed beside it.
 
 Two consistency checks run at every corner: the detector deck's SD and SR must sit within 0.1 mV
 of the channel's, and the amplifier deck's VOUT within 1 mV (0.399733 against 0.399736 V at tt).
@@ -910,3 +912,171 @@ from the same cells. Only a slip that the block runs cannot see, such as an outp
 settled within the check, moves that row. Naming a row of the model bench would also rerun that
 bench, about 7.5 CPU-minutes a corner, at every corner, which CI's budget cannot hold beside the
 bench's own run.
+
+## Model: the calibrated error on three 10 us readings
+
+The row now takes the reading and both calibration readings as 10 us averages with independent
+noise, flicker from 1 Hz. On the 0.3 design that read 0.53, 0.68, 0.72 and 0.81 dB (tt, slow,
+slow_hot, fast). Beside it the model prints the figure for three readings inside one 1 ms frame
+(low calibration reading at 0, the reading at 495 us, the high one at 990 us), computed from the
+output spectrum through the two-point weights and the readings' times. Noise common to the three
+readings cancels there, because the weights sum to zero.
+
+## Front end: the CS stage biased by a replica of itself
+
+On the 0.3 core T = |V(D)|/V_inc ran from 1.23 (fast, 6 GHz) to 2.15 (slow, 1 GHz). The stage took
+a fixed current from the beta multiplier, so D moved with that current times RL, from 0.27 V at
+slow to 0.72 V at fast. At slow XM1's Vdsat was 0.21 V, and at -10 dBm and 1 GHz the stage ran into
+triode, which made 15.7 of the 16.0 % compression there.
+
+XMB is now two fingers of XM1 under twelve units of RL in series, diode connected, and VBCS is its
+gate through 2 kohm and 1 pF. XM1 draws twelve times XMB's current with its drain at the same Vgs
+as XMB's, so the ratio holds at equal Vds without a loop, and the drop on RL is VDD - Vgs. The
+replica load is drawn as units identical to RL, because each rppd head adds its own resistance (one
+long strip would have set a ratio near 21). IBCS and its mirror in `bias_core` are gone.
+
+| corner | D at rest | XM1's current | XM1's Vdsat | D at its lowest, -10 dBm, 1 GHz | cs_headroom |
+|---|---|---|---|---|---|
+| tt | 0.612 V | 2.11 mA | 0.196 V | 0.390 V | 194 mV |
+| slow | 0.646 V | 1.43 mA | 0.162 V | 0.402 V | 239 mV |
+| slow_hot | 0.608 V | 1.53 mA | 0.189 V | 0.383 V | 194 mV |
+| fast | 0.569 V | 2.96 mA | 0.234 V | 0.377 V | 143 mV |
+
+These come from the `power` bench on the schematic, which now also prints D at rest, D at its
+lowest under -10 dBm at 1 GHz, and the Vdsat of one finger of XM1 set to XM1's operating point. The
+row `cs_headroom` of our own holds D's lowest point at least 100 mV above that Vdsat.
+
+The stage's gain now rises with VDD and falls with the threshold, so it is highest at fast, where the
+bridge capacitors are 10 % small and the tap is lowest. On the schematic T's spread over the corners
+fell to 1.06 at 6 GHz and 1.17 at 1 GHz. The tap's own spread over the corners grew, because the
+Miller load at A now moves against the bridge, and it fills the tap rows (below).
+
+## Front end: what did not flatten T over frequency
+
+T still falls by about a quarter from 1 to 6 GHz. The drain pole sits near 7.8 GHz on the schematic
+(Av 4.2 at 1 GHz), and MD1's gate through Cc is about 45 % of the capacitance on D. These were
+tried on the schematic (probe of T at four corners) and dropped:
+
+- A source RC against the drain pole. With 12 ohm and 1.5 pF (zero near 8.6 GHz) T fell by the same
+  13 % at 1 and 6 GHz. With 15 ohm and 9.6 pF it flattened 1 to 6 GHz from 1.28 to 1.18, but the
+  smaller Miller load at 1 GHz lifted the tap there, so the bridge would have to shrink and T falls
+  everywhere. It would also cost a 10 pF plate.
+- R3 lowered to about 1 kohm with VBCS decoupled by 5.4 pF, so the tap rises with frequency. The
+  spread fell from 1.43 to 1.37, but the tap at fast and 1 GHz fell under 0.42.
+- A MIM shunt at A, to make the tap a ratio of MIMs. T fell at 6 GHz and the spread grew to 1.54.
+- More current in the stage (RL 30 % lower). The gain at 1 GHz fell and at 6 GHz stayed, because
+  XM1's gm barely grows at this density, and the power at tt rose to 3.8 mW.
+- A cascode. At slow and 1.08 V it leaves D no room for the -10 dBm swing.
+
+## Detector: a narrower reference device in the pair
+
+MD2 and MR2 now have fewer fingers than MD1 and MR1 at the same length and finger width, so the
+driven device carries most of the tail and the split follows the finger counts at every corner.
+The pair near weak inversion then gives more delta for a given swing and compresses less at
+-10 dBm, at the cost of more flicker from the smaller device. Model block runs on the schematic
+(the model bench's block runs without its check, four corners, 0.3 T-coil, tails of 29 uA and G
+near 8 unless the row says otherwise), calibrated error on three 10 us readings in dB:
+
+| MD1 : MD2 (3 um fingers), tail | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 4 : 4, 29 uA (0.3 pair, replica bias) | 0.425 | 0.421 | 0.569 | 0.530 |
+| 4 : 5 | 0.464 | 0.451 | 0.607 | 0.572 |
+| 4 : 3 | 0.386 | 0.388 | 0.534 | 0.489 |
+| 4 : 2 | 0.348 | 0.379 | 0.494 | 0.451 |
+| 4 : 1 | 0.350 | 0.412 | 0.456 | 0.411 |
+| 5 : 2 | 0.340 | 0.442 | 0.433 | 0.399 |
+| 6 : 2, 34 uA | 0.354 | 0.463 | 0.408 | 0.366 |
+| 6 : 2, 34 uA, replica at twice the pair, G near 5.5 | 0.363 | 0.476 | 0.381 | 0.357 |
+
+Mixed lengths were not tried again (see "mixed lengths split the tail unevenly"), and two devices in
+series per unit, to get four times the area at one length, split the tail 0.72 : 1 and put SR 6 mV
+below SD. The design keeps 6 : 2 with the replica at twice the pair on twice the tail, so the
+replica's flicker, which reaches VOUT one for one with the pair's, falls by half. MD1 carries three
+quarters of the tail.
+
+## Difference amplifier: G set by the top of the range at 1 GHz
+
+With the larger delta the output at -10 dBm and 1 GHz would have passed VDD at slow, although the
+`headroom` row at 4 GHz read -21 mV only. Rf went from 75 to 50 kohm (G near 5.5), and the trim
+DAC's reference from 25 to 17 units, which keeps the step near 2.9 mV on the smaller Rf. The higher
+feedback factor took the phase margin at fast to 55.1 degrees, and the lead capacitors could not
+hold both ends (slow fell to 45 degrees with 0.64 pF). The op-amp's Miller capacitor went from
+0.73 to 1 pF: the `pm` bench now reads 72.9 to 86.9 degrees and GBW 47 MHz at slow_hot, and
+`settle` reads 190 ns at slow_hot (schematic). The `headroom` row, which takes the larger of the
+4 and 1 GHz outputs, reads 238 mV at slow.
+
+## Trim DAC: the fixed sink cancels VREF's droop
+
+With Rf at 50 kohm the reference side draws more current through VCM's 20 kohm, and the output sat
+72 to 78 mV above VREF at the reset code (operating points at four corners), 28 steps. The search
+then ended near code 4, and one slow seed left 6.0 mV after trim. The fixed sink now takes 3.5
+units instead of 31.5, so code 32 nets 28 units into the summing node. The `trim` bench (three
+seeds a corner, schematic) then read an untrimmed offset of -8.1 to +17.4 mV and -2.2 to +0.2 mV
+after the search.
+
+## Noise: VB's flicker through the replica's lower source resistance
+
+With the replica at twice the pair, SR's source resistance is half of SD's (0.86 against 1.77 kohm
+at tt), so the difference amplifier's two gains differ by about 4.5 % and VB's noise no longer
+cancels. The level amplifier, with 4/1 um PMOS inputs, then held 22 % of the variance at slow_hot
+(`noise` bench, extracted core). Its pair is now 16/4 um and its loads 4/4 um: bias_ref fell to 9 %,
+sigma at slow_hot from 0.099 to 0.092 mV, and `bias_pm` reads 64 degrees at worst. Loads of 8/8 um
+took that margin to 55.5 degrees. Tails at 27 uA rather than 34 uA gave 0.05 to 0.06 dB less error
+at tt, slow and slow_hot; 22 uA moved the error to the compression at 1 GHz. An op-amp input pair
+of 192/3 um gained 2 % of sigma for 11 degrees of margin at fast and was not kept.
+
+## Extraction: split fingers carry more overlap capacitance
+
+Magic extracts XM1 as 24 one-finger devices with their own junction areas. In this kit's models a
+one-finger device carries 43 % more gate overlap capacitance than a finger of a 24-finger device
+(2.09 and 2.00 fF against 1.46 and 1.37 fF for cgsol and cgdol at tt), so XM1's input capacitance
+with its drain held reads 128.2 fF extracted against 97.9 fF on the schematic. The Miller part of
+that lowers the tap, and the drain part lowers the stage's bandwidth. The same stage on the
+schematic with XM1 written as 24 separate fingers reads T at 6 GHz 16 % lower. Together with 21.6
+fF of D's wiring to VSS, most of it between XM1's own drain and source strips, and 12 fF of G1's,
+most of it Cc's bottom plate, T at 6 GHz on the extracted core is about 17 % under the schematic's.
+Removing those two wiring capacitors from the extracted netlist gave back 7 to 12 %.
+
+## T-coil: centred again on the redrawn core
+
+cs_amp's input at tt on the extracted core, with A driven at its operating point and the bridge and
+R3 taken off it, fits Cgs 54.3 fF, Cgd 44.0 fF, a drain gain of 4.20 and a drain pole at 4.71 GHz
+(1 to 6 GHz, 0.06 % rms). `python3 -m lundet.tcoil` on that load with 4.9 fF on RFIN and 20.2 fF on
+B centres the tap at 0.485 with C = 134.9 fF, L = 2.166 nH and R2 = 78.9 ohm. The `s11` bench then
+reads the tap from 0.421 (fast) to 0.579 (slow_hot), so both tap rows are met by about 0.001 and a
+crossing of the corners can miss them. The module's own +-10 % spread check still fails on this
+load (tap 0.419 to 0.554), and `tcoil-spread` stays pending.
+
+## Layout: the loop resistances inserted
+
+Each counted loop resistance of the layout notes was inserted into the extracted netlist (XM1's
+source 0.27 ohm, its drain to RL 0.76 ohm, RL's VDD end 0.17 ohm, R1's and R2's returns 0.16 and
+0.10 ohm, CDEC's return 0.46 ohm, CVDD's 0.13 and 0.36 ohm). T moved by -0.5 to -0.7 % at 1, 4 and
+6 GHz at all four corners (AC probe of the whole channel at rest), under the 2 % that the review
+asked for. Extraction itself sees no resistance, so these loops remain invisible to every signed-off
+figure, and this run is the check on them.
+
+## Model: three attempts on the 0.4 front end
+
+Each attempt ran the model's block runs at four corners on the extracted core (the model bench
+without its transistor check), calibrated error on three 10 us readings in dB, worst frequency in
+brackets:
+
+| attempt | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 1: the 0.4 front end as first drawn (tails 34 uA) | 0.468 (6) | 0.516 (6) | 0.670 (6) | 0.545 (6) |
+| 2: tails at 27 uA | 0.406 (6) | 0.452 (1) | 0.624 (6) | 0.534 (6) |
+| 2b: tails at 22 uA | 0.450 (1) | 0.487 (1) | 0.614 (6) | 0.542 (6) |
+| 3: 27 uA, the level amplifier sized for flicker, G1 redrawn, the T-coil centred again | 0.372 (6) | 0.441 (1) | 0.572 (6) | 0.488 (6) |
+
+Attempt 3 is the committed design. It meets the row at tt, slow and fast and misses it at slow_hot
+by 0.07 dB, where T at 6 GHz is 1.20 and sigma of one reading 0.092 mV. The same readings inside one
+1 ms frame give 0.34, 0.44, 0.43 and 0.38 dB. T spans 1.20 to 2.04 over frequency and corners, a
+ratio of 1.69 against the 1.3 we aimed for, and most of it is the drain pole, which extraction
+moves down (previous note). Meeting the row at slow_hot needs about 15 % more of the -26 dBm rise
+over the noise at 6 GHz: a CS stage with more bandwidth into MD1's gate, or a difference amplifier
+with less flicker. The row stays on the pending list with 0.572 dB, and so does the planted fault
+that is to move a model figure, because no such fault can be caught while the row already misses.
+
+The op-amp fault (`tests/faults/opamp_pair_narrow.patch`) now doubles sigma at fast and slow_hot
+(0.175 and 0.187 mV) and takes `noise_3sigma` to 10.5 and 11.4 % against 8 % (schematic).
