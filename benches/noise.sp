@@ -57,10 +57,13 @@ set sigma_1hz = "$&sigma_1hz"
 set sigma_1khz = "$&sigma_1khz"
 
 * RISE AT -26 DBM
-* The 6 ps time step caps ngspice's step at 4 GHz. With it the detector's mean shift reads as a
+* The step cap holds ngspice's step at 4 GHz. With it the detector's mean shift reads as a
 * reltol=1e-5 run does, where free steps at the default accuracy read it 18% high.
+* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
+* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 save v(vout)
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 meas tran vout_off avg v(vout) from=0 to=$&t_rf
 meas tran vout_on avg v(vout) from=$&t_avg to=$&t_end
 let signal = 1000*(vout_on - vout_off)

@@ -52,12 +52,15 @@ let vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
 echo "xm1_vdsat_v = $&vdsat"
 set vdsat = "$&vdsat"
 
-* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
+* The step cap holds ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
+* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
+* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 save v(vout) i(vdd) v(xch.xcore.d)
 
 * supply power and the top of the range at 4 GHz
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 meas tran idd avg i(vdd) from=$&t_idd to=$&t_end
 meas tran vout_4g avg v(vout) from=$&t_avg to=$&t_end
 let power = -1000*idd*supply

@@ -33,15 +33,18 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
+* The step cap holds ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
+* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
+* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 * The pair's gate-source voltage stands in for its Vov, because the extracted core has neither
 * device names to probe for vth nor the inner net G1. At DC, G1 sits at VB through Rg.
 save v(vout) v(vref) v(xch.sd) v(xch.sr) v(xch.vb)
 op
 let vgs = v(xch.vb) - v(xch.sd)
 echo "vgs_v = $&vgs"
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 meas tran vout_off avg v(vout) from=0 to=$&t_rf
 meas tran vout_on avg v(vout) from=$&t_avg to=$&t_end
 meas tran sd_off avg v(xch.sd) from=0 to=$&t_rf

@@ -33,10 +33,13 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
+* The step cap holds ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
+* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
+* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 save v(vout)
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 
 * Final value from the last 100 ns of a 700 ns record after the step, 9 time constants at the
 * 77 ns that 2% in 300 ns allows. A 200 ns time constant still reads about 600 ns here.

@@ -42,8 +42,10 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The 6 ps time step caps ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
+* The step cap holds ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
 * run does, where free steps at the default accuracy read it 18% high.
+* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
+* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 save v(vout)
 
 * one reading a level, and the least step between neighbours
@@ -53,7 +55,8 @@ set levels = 0
 foreach first -40 -28 -16
   alterparam p_first = $first
   reset
-  tran 6p $&t_end
+  option method=trap
+  tran 12p $&t_end
   if $levels = 0
     meas tran vout_off avg v(vout) from=0 to=$&t_first
     echo "vout_off_v = $&vout_off"

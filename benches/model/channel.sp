@@ -40,10 +40,11 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The 6 ps step caps ngspice's step, as in the rise bench. Each level is averaged over its last
+* The 12 ps trapezoidal step cap is the rise bench's. Each level is averaged over its last
 * 10 ns, 40 whole cycles at 4 GHz, and over the 10 ns before them to show how far it has settled.
 save v(vout)
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 let k = 0
 while k < 4
   let t_to = t_first + k*t_step

@@ -95,10 +95,11 @@ let rsr = real(v(sr))
 echo "rs_sr = $&rsr"
 
 * MEAN SHIFT AT EACH LEVEL
-* The 6 ps step caps ngspice's step, as in the rise bench. Each level is averaged over its last
+* The 12 ps trapezoidal step cap is the rise bench's. Each level is averaged over its last
 * 6 ns, 24 whole cycles at 4 GHz, and over the 6 ns before them to show how far it has settled.
 save v(sd) v(sr)
-tran 6p $&t_end
+option method=trap
+tran 12p $&t_end
 let k = 0
 while k < 9
   let t_to = t_first + k*t_step
