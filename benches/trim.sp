@@ -48,7 +48,7 @@ XLOGIC clk rst_n ovr in5 in4 in3 in2 in1 in0 decision c5 c4 c3 c2 c1 c0 strobe d
 
 .control
 save v(vout) v(vref) v(vdd) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) v(done)
-* a 10 ns step cap reads the offset after the search as a 1 ns cap does, within 3 uV at tt,
+* a 10 ns step cap reads the offset after the search as a 1 ns cap does, within 4 uV at tt,
 * with 40% of the points; the clock's edges and the latch set the steps that matter
 tran 10n $&t_end
 

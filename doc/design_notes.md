@@ -1080,3 +1080,34 @@ that is to move a model figure, because no such fault can be caught while the ro
 
 The op-amp fault (`tests/faults/opamp_pair_narrow.patch`) now doubles sigma at fast and slow_hot
 (0.175 and 0.187 mV) and takes `noise_3sigma` to 10.5 and 11.4 % against 8 % (schematic).
+
+## CI: the whole run took 337 CPU-minutes and the model bench timed out
+
+The CI run of 0b52964 took 4002 s and 337 CPU-minutes, and all four of the model bench's runs
+stopped at their 20 minute time-out, so `cal_error_32` and `model_match` went unmeasured and the
+run failed. The redrawn core carries each finger as its own device (45 MOS and 43 rppd units in
+the extracted core), which slows every transient of the channel. Each bench at tt through
+`signoff sim`, seven at once on this machine's 8 threads, CPU seconds:
+
+| bench | gear, 6 ps cap (1 ns for trim) | trapezoidal, 12 ps cap (10 ns for trim) |
+|---|---|---|
+| trim, 10 seeds | 839 | 491 |
+| model | 779 | 551 |
+| sweep | 705 | 501 |
+| settle | 633 | 475 |
+| channel | 397 | (unchanged) |
+| power | 317 | 252 |
+| rise | 266 | 168 |
+| noise | 244 | 185 |
+| comparator, 30 seeds | 201 | (unchanged) |
+
+The RF runs' step was the cause. Gear steps capped at 6 ps read the rise at -20 dBm and tt 0.56 %
+under gear at 4 ps (25.655 against 25.786 mV), and 12 ps gear steps read it 3 % under. Trapezoidal
+steps are free of gear's damping: capped at 12 ps they read 25.656 mV with 26 317 points against
+gear's 50 232, and capped at 6 ps 25.795 mV. The RF benches and the model's decks now run
+trapezoidal with a 12 ps cap (24 ps at 1 GHz). Their figures at tt moved by at most 2 % of a rise
+(the sweep's least step 0.383 to 0.374 mV, settling 141.0 to 141.5 ns, the model's calibrated
+error 0.372 to 0.367 dB). The trim search's steps are set by the clock's edges and the latch, so a
+10 ns cap instead of 1 ns reads each of the ten seeds at tt with the same final code, its step
+within 1 uV and its offset within 4 uV, with 5 475 points against 13 821 (seed 1 alone: 35 against
+70 s). The model bench's time-out is now 30 minutes.
