@@ -590,11 +590,12 @@ with the 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, an
 1.32 V and from -10 to 85 C.
 
 A quasi T-coil matches RFIN to 50 ohm and hands the same share of the incident wave to its middle
-node from 1 to 6 GHz. An embedded common-source stage drives one gate of an NMOS source-coupled pair
-near weak inversion, whose common source (SD) rises with the square of the carrier. A matched
+node from 1 to 6 GHz. An embedded common-source stage, biased by a replica of itself so that its
+drain keeps its headroom at every corner, drives the wider gate of an NMOS source-coupled pair
+(3 : 1 by finger count), whose common source (SD) rises with the square of the carrier. A matched
 replica pair without RF (SR) sets the zero, so the pair's Vgs cancels over process, supply and
 temperature. A two-stage Miller amplifier with matched `rppd` feedback resistors forms
-VOUT = VCM + G (SD - SR), with G of about 8, and VCM = VDD/3 is also driven out as VREF.
+VOUT = VCM + G (SD - SR), with G of about 5.5, and VCM = VDD/3 is also driven out as VREF.
 
 At power-up, with RF off, a comparator and the successive-approximation search in `rtl/sar_trim.sv`
 set a 6-bit current DAC at the amplifier's summing node so that VOUT equals VREF. The bias block
@@ -603,21 +604,21 @@ makes every current and voltage of the channel from the supply.
 
 DIAGRAM = """\
 ```
-               L (lumped, 2.19 nH)
+               L (lumped, 2.17 nH)
   RFIN o──┬──────UUU──────┬ B             quasi T-coil
           R1 ──┐     ┌── R2
           │    Ca    Cb   │
          VSS   └─ A ─┘   VSS
                   │
-                  R3 ── VBCS
+                  R3 ── VBCS ── replica of XM1 and RL
                   │
-             cs_amp ── Cc ──► MD1 ─┐
+             cs_amp ── Cc ──► MD1 ─┐     MD1 : MD2 = 3 : 1
                        VB ──► MD2 ─┴─ SD    detector pair
                        VB ──► MR1, MR2 ── SR   replica, no RF
 
   SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim
   trim_dac ──► inverting summing node      comparator (VOUT against VREF) ──► sar_trim ──► code
-  bias_ref (bias_core, level_amp) ──► IBCS, ITAIL, IOA, IDAC, VB, VCM = VDD/3
+  bias_ref (bias_core, level_amp) ──► ITAIL, IOA, IDAC, VB, VCM = VDD/3
 ```
 """
 

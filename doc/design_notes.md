@@ -935,16 +935,18 @@ as XMB's, so the ratio holds at equal Vds without a loop, and the drop on RL is 
 replica load is drawn as units identical to RL, because each rppd head adds its own resistance (one
 long strip would have set a ratio near 21). IBCS and its mirror in `bias_core` are gone.
 
-| corner | D at rest | XM1's current | XM1's Vdsat | D at its lowest, -10 dBm, 1 GHz | cs_headroom |
-|---|---|---|---|---|---|
-| tt | 0.612 V | 2.11 mA | 0.196 V | 0.390 V | 194 mV |
-| slow | 0.646 V | 1.43 mA | 0.162 V | 0.402 V | 239 mV |
-| slow_hot | 0.608 V | 1.53 mA | 0.189 V | 0.383 V | 194 mV |
-| fast | 0.569 V | 2.96 mA | 0.234 V | 0.377 V | 143 mV |
+| corner | D at rest | XM1's Vdsat | D at its lowest, -10 dBm, 1 GHz | cs_headroom |
+|---|---|---|---|---|
+| tt | 0.612 V | 0.196 V | 0.409 V | 213 mV |
+| slow | 0.646 V | 0.162 V | 0.423 V | 261 mV |
+| slow_hot | 0.608 V | 0.189 V | 0.402 V | 213 mV |
+| fast | 0.569 V | 0.234 V | 0.392 V | 158 mV |
 
-These come from the `power` bench on the schematic, which now also prints D at rest, D at its
-lowest under -10 dBm at 1 GHz, and the Vdsat of one finger of XM1 set to XM1's operating point. The
-row `cs_headroom` of our own holds D's lowest point at least 100 mV above that Vdsat.
+These come from the `power` bench of the clean-clone CI run of e1ad7e1 on the extracted core. The
+bench prints D at rest, D at its lowest under -10 dBm at 1 GHz, and the Vdsat of one finger of XM1
+set to XM1's operating point. The row `cs_headroom` of our own holds D's lowest point at least
+100 mV above that Vdsat. On the first schematic of this stage XM1 drew 2.11 mA at tt, 1.43 mA at
+slow, 1.53 mA at slow_hot and 2.96 mA at fast.
 
 The stage's gain now rises with VDD and falls with the threshold, so it is highest at fast, where the
 bridge capacitors are 10 % small and the tap is lowest. On the schematic T's spread over the corners
@@ -1077,6 +1079,11 @@ moves down (previous note). Meeting the row at slow_hot needs about 15 % more of
 over the noise at 6 GHz: a CS stage with more bandwidth into MD1's gate, or a difference amplifier
 with less flicker. The row stays on the pending list with 0.572 dB, and so does the planted fault
 that is to move a model figure, because no such fault can be caught while the row already misses.
+
+The CI run of e1ad7e1, whose RF decks step trapezoidally (next note), reads attempt 3 as 0.367,
+0.447, 0.572 and 0.488 dB, and in one frame 0.346, 0.446, 0.433 and 0.379 dB. T there spans
+1.202 (slow_hot, 6 GHz) to 2.038 (slow, 1 GHz), 1.70, and its spread over frequency at one
+corner is 1.48 (tt), 1.63 (slow), 1.59 (slow_hot) and 1.37 (fast).
 
 The op-amp fault (`tests/faults/opamp_pair_narrow.patch`) now doubles sigma at fast and slow_hot
 (0.175 and 0.187 mV) and takes `noise_3sigma` to 10.5 and 11.4 % against 8 % (schematic).
