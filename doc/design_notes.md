@@ -1118,3 +1118,14 @@ error 0.372 to 0.367 dB). The trim search's steps are set by the clock's edges a
 10 ns cap instead of 1 ns reads each of the ten seeds at tt with the same final code, its step
 within 1 uV and its offset within 4 uV, with 5 475 points against 13 821 (seed 1 alone: 35 against
 70 s). The model bench's time-out is now 30 minutes.
+
+## Crossings: the 0.4 front end at the crossings of the ranges
+
+`make crossings` of 479c192 ran every bench with corners once at each of the five crossings
+(`doc/crossings.md`). Every binding row that holds at the four corners held there, except the
+calibrated error, which already misses at slow_hot and reads 0.526 to 0.639 dB at the crossings,
+worst at ff, bcs, 1.08 V, 85 C. There the rise is least, 15.68 mV against 12 (31 % over), and 3 sigma
+of one reading is 9.1 % of the -26 dBm rise at 6 GHz, so the crossings take the same noise term as
+slow_hot further. XM1's drain keeps 104 mV over its Vdsat at ff, wcs, 85 C at both supplies, 4 mV
+over the `cs_headroom` row. The supply power, a row stated at tt, is 3.58 mW at ss, 1.32 V, -10 C
+and at most 3.91 mW at the crossings (ff, wcs, 1.32 V, 85 C); at the fast corner it is 4.62 mW.
