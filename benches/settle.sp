@@ -33,8 +33,8 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The step cap holds ngspice's step. With it the detector's mean shift reads as a reltol=1e-5
-* run does, where free steps at the default accuracy read it 18% high.
+* The step is capped, because free steps at the default accuracy read the detector's mean shift
+* 18% high.
 * Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
 * at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
 save v(vout)
