@@ -229,7 +229,7 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
 - `make demo` runs the channel at tt: power-up, the offset search, then a power sweep at 4 GHz. It
   prints a table and writes `build/demo/table.md` and `build/demo/sweep_tt.png`.
 - `make test` runs the tests as CI does: the Python tests, then `signoff run` on each configuration
-  in `signoff/`. `.ci/run` calls it with `make demo` beside it, and prints `signoff/pending` and its own
+  in `signoff/`. `.ci/run` calls it and then `make demo`, and prints `signoff/pending` and its own
   wall and CPU time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.

@@ -1120,11 +1120,13 @@ within 1 uV and its offset within 4 uV, with 5 475 points against 13 821 (seed 1
 70 s). The model bench's time-out is now 30 minutes.
 
 With these the clean-clone CI run of d6ec918 took 2009 s and 188 CPU-minutes on 8 cores, with the
-same figures as the run of e1ad7e1: the spec check 1299 s, the planted faults 260 s and `make
-demo` most of the rest, about 400 s. That is still over the budget of about 150 CPU-minutes. The demo now
-runs beside `make test` once the layout is made, which shortens the wall time but not the CPU
-time. What is left is the channel's extracted transients themselves: the trim search at four
-corners and ten seeds, the model's check on transistors, and the channel, settle and power runs.
+same figures as the run of e1ad7e1: the spec check 1299 s, the planted faults 260 s and `make demo`
+most of the rest, about 400 s. That is still over the budget of about 150 CPU-minutes. With the demo
+run beside `make test` once the layout was made (9712841) the run took 1903 s and 213 CPU-minutes:
+the two shared the cores, the spec check took 1592 s against 1299, and the wall time fell by only
+106 s. The demo stays after the tests. What is left is the channel's extracted transients
+themselves: the trim search at four corners and ten seeds, the model's check on transistors, and the
+channel, settle and power runs.
 
 ## Crossings: the 0.4 front end at the crossings of the ranges
 
