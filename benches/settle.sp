@@ -36,7 +36,7 @@ RSRC emf rfin 50
 * The step is capped, because free steps at the default accuracy read the detector's mean shift
 * 18% high.
 * Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
-* at 6 ps do (25.656 and 25.655 mV, both 0.6% under gear at 4 ps) with half the points.
+* at 6 ps do (25.656 and 25.655 mV, both 0.5% under gear at 4 ps) with half the points.
 save v(vout)
 option method=trap
 tran 12p $&t_end

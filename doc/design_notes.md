@@ -1108,11 +1108,11 @@ the extracted core), which slows every transient of the channel. Each bench at t
 | noise | 244 | 185 |
 | comparator, 30 seeds | 201 | (unchanged) |
 
-The RF runs' step was the cause. Gear steps capped at 6 ps read the rise at -20 dBm and tt 0.56 %
-under gear at 4 ps (25.655 against 25.786 mV), and 12 ps gear steps read it 3 % under. Trapezoidal
+The RF runs' step was the cause. Gear steps capped at 6 ps read the rise at -20 dBm and tt 0.51 %
+under gear at 4 ps (25.655 against 25.786 mV), and 12 ps gear steps read it 3.5 % under. Trapezoidal
 steps are free of gear's damping: capped at 12 ps they read 25.656 mV with 26 317 points against
 gear's 50 232, and capped at 6 ps 25.795 mV. The RF benches and the model's decks now run
-trapezoidal with a 12 ps cap (24 ps at 1 GHz). Their figures at tt moved by at most 2 % of a rise
+trapezoidal with a 12 ps cap (24 ps at 1 GHz). Their figures at tt moved by about 2 % at most
 (the sweep's least step 0.383 to 0.374 mV, settling 141.0 to 141.5 ns, the model's calibrated
 error 0.372 to 0.367 dB). The trim search's steps are set by the clock's edges and the latch, so a
 10 ns cap instead of 1 ns reads each of the ten seeds at tt with the same final code, its step
