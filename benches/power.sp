@@ -52,10 +52,7 @@ let vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
 echo "xm1_vdsat_v = $&vdsat"
 set vdsat = "$&vdsat"
 
-* The step is capped, because free steps at the default accuracy read the detector's mean shift
-* 18% high.
-* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
-* at 6 ps do (25.656 and 25.655 mV, both 0.5% under gear at 4 ps) with half the points.
+* The 12 ps trapezoidal step cap is the rise bench's.
 save v(vout) i(vdd) v(xch.xcore.d)
 
 * supply power and the top of the range at 4 GHz
@@ -71,6 +68,8 @@ set vout_4ghz = "$&vout_4g"
 * the tap and gain are highest at the low end of the band
 alterparam f_rf = 1e9
 reset
+* reset drops the trapezoidal option, so this run steps by the configuration's gear, capped at
+* 24 ps, 41 a 1 GHz period
 tran 24p $&t_end
 meas tran vout_1g avg v(vout) from=$&t_avg to=$&t_end
 meas tran d_min min v(xch.xcore.d) from=$&t_avg to=$&t_end

@@ -36,7 +36,8 @@ RSRC emf rfin 50
 * The step is capped, because free steps at the default accuracy read the detector's mean shift
 * 18% high.
 * Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
-* at 6 ps do (25.656 and 25.655 mV, both 0.5% under gear at 4 ps) with half the points.
+* at 6 ps do (25.656 and 25.655 mV, both 0.5% under gear at 4 ps) with half the points. The noise,
+* power, sweep and settle benches and the model's decks take the same cap.
 * The pair's gate-source voltage stands in for its Vov, because the extracted core has neither
 * device names to probe for vth nor the inner net G1. At DC, G1 sits at VB through Rg.
 save v(vout) v(vref) v(xch.sd) v(xch.sr) v(xch.vb)

@@ -42,10 +42,7 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 .control
-* The step is capped, because free steps at the default accuracy read the detector's mean shift
-* 18% high.
-* Trapezoidal steps capped at 12 ps, 20 a 4 GHz period, read the rise at tt as gear steps capped
-* at 6 ps do (25.656 and 25.655 mV, both 0.5% under gear at 4 ps) with half the points.
+* The 12 ps trapezoidal step cap is the rise bench's.
 save v(vout)
 
 * one reading a level, and the least step between neighbours

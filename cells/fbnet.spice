@@ -33,7 +33,7 @@ XRfb3 fb2 fb3 VSS rppd w=1u l=38.65u
 XRfb4 fb3 fb4 VSS rppd w=1u l=38.65u
 XRfb5 fb4 OUT VSS rppd w=1u l=38.65u
 
-* LEAD CAPACITORS
+* PHASE-ADVANCE CAPACITORS
 * The op-amp's large input pair puts pF of gate capacitance on INN, which with Rin || Rf took
 * 30 to 40 degrees from the loop at its crossover in block runs. Cf across each Rf cancels that pole. Both sides
 * carry one, so the difference gain rolls off alike, near 5 MHz.

@@ -206,7 +206,7 @@ specification and the changed plan, found V1 to V4 with hand calculations and de
        Rin || Rf the feedback factor loses 35 to 57 degrees at the loop's crossover. Retuning the Miller
        capacitor cannot hold both the phase margin and the GBW.
      - serious
-     - Lead capacitors (0.22 pF) across both Rf, which bring the feedback factor's phase back. The
+     - Phase-advance capacitors (0.22 pF) across both Rf, which bring the feedback factor's phase back. The
        difference gain then rolls off near 5 MHz, so the settling row is rerun at both slow corners.
      - ``phase_margin`` row at four corners; ``settling`` row at both slow corners.
    * - P3

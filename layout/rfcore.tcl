@@ -146,7 +146,7 @@ proc res {name x y w l} {
 }
 
 # Metal2 over a resistor head, out to the given y
-proc lead {x head y w} {
+proc head_strap {x head y w} {
     set h [expr {$w / 2.0 - 0.07}]
     rect m2 [expr {$x - $h}] [expr {min($y, $head - 0.185)}] [expr {$x + $h}] [expr {max($y, $head + 0.185)}]
 }
@@ -269,9 +269,9 @@ rect m1 $a_x [expr {$m1_gate - 0.08}] [expr {$m1_x2 - 0.15}] [expr {$m1_gate + 0
 
 # tap resistor over the bridge, VBCS along the top
 lassign [res xtcoil_xr3 [expr {($ca_x + $cb_x) / 2.0 - $r3_w / 2.0}] [expr {$ca_top + 0.5}] $r3_w $r3_l] r3_x r3_top r3_bot
-lead $r3_x $r3_bot [expr {$ca_top - 0.2}] $r3_w
+head_strap $r3_x $r3_bot [expr {$ca_top - 0.2}] $r3_w
 stack 2 5 $r3_x [expr {$ca_top - 0.2}] 0.7
-lead $r3_x $r3_top [expr {$top_y + 0.15}] $r3_w
+head_strap $r3_x $r3_top [expr {$top_y + 0.15}] $r3_w
 cut 2 $r3_x $top_y
 
 # COUPLING CAPACITOR
@@ -287,7 +287,7 @@ rect m6 [expr {$d_x - 1.13}] $d_y1 [expr {$d_x + 1.13}] [expr {$cap_y + 1.5}]
 # GATE RESISTOR
 lassign [res xdet_xrg [expr {$cc_x2 + 1.6}] [expr {$cap_y + 0.6}] $rg_w $rg_l] rg_x rg_top rg_bot
 set vb_y [expr {$rg_bot - 0.7}]
-lead $rg_x $rg_bot [expr {$vb_y - 0.15}] $rg_w
+head_strap $rg_x $rg_bot [expr {$vb_y - 0.15}] $rg_w
 cut 2 $rg_x $vb_y
 
 # DETECTOR PAIR AND REPLICA
@@ -360,7 +360,7 @@ strap $g1_x [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {[dict get $top_tr
 cut 3 $g1_x [dict get $bottom_tracks G1]
 cut 3 $g1_x [dict get $top_tracks G1]
 set g1_y [dict get $top_tracks G1]
-lead $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
+head_strap $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
 stack 2 5 $rg_x $g1_y 0.7
 rect m5 [expr {$cc_x2 - 1.0}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$g1_y + 0.4}]
 strap $strap_x(VB) [expr {$vb_y - 0.2}] [expr {[dict get $top_tracks VB] + 0.2}]
@@ -456,7 +456,7 @@ set vg_x [expr {$cdec_x1 - 2.5}]
 lassign [res xcs_xrb [expr {$vg_x + 0.8}] [expr {$vg_y - 0.4}] $rb_w $rb_l] rb_x rb_top rb_bot
 rise $mb $vg_y
 track [expr {[dict get $mb cx] - 0.3}] [expr {$rb_x + 0.3}] $vg_y
-lead $rb_x $rb_bot [expr {$vg_y + 0.15}] $rb_w
+head_strap $rb_x $rb_bot [expr {$vg_y + 0.15}] $rb_w
 cut 2 $rb_x $vg_y
 strap $vg_x [expr {$rl_bot - 0.2}] [expr {$vg_y + 0.2}]
 cut 3 $vg_x $vg_y
@@ -464,7 +464,7 @@ track [expr {$vg_x - 0.3}] [expr {[lindex $load_x end] + 0.3}] $rl_bot
 cut 3 $vg_x $rl_bot
 cut 2 [lindex $load_x end] $rl_bot
 
-lead $rb_x $rb_top [expr {$top_y + 0.15}] $rb_w
+head_strap $rb_x $rb_top [expr {$top_y + 0.15}] $rb_w
 cut 2 $rb_x $top_y
 set vbcs_x [expr {$cdec_x1 + 2.0}]
 track [expr {$r3_x - 0.3}] [expr {$vbcs_x + 0.5}] $top_y

@@ -206,7 +206,7 @@ def size(r1, amplifier, r3, c_in=0.0, c_b=0.0, z0=Z0, band=BAND, target=0.5, che
 # THE CHANNEL
 # cs_amp's input at tt on the extracted core, fitted from 1 to 6 GHz with A driven at its operating
 # point and the bridge and R3 taken off it. It holds A's wiring and its coupling to D.
-# RFIN and B carry their extracted wiring, and B the inductor's 15 fF lead as well.
+# RFIN and B carry their extracted wiring, and B the inductor's 15 fF terminal wiring as well.
 CHANNEL_AMPLIFIER = Amplifier(c_gs=54.32e-15, c_gd=43.97e-15, drain_gain=4.196, drain_pole=4.707e9)
 CHANNEL_R1 = 120.0
 CHANNEL_R3 = 5e3

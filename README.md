@@ -46,7 +46,7 @@ source rises with the square of the carrier. MD1 has three times MD2's fingers a
 carries three quarters of the 27 uA tail, which gives more rise for a given swing and less
 compression at -10 dBm. A replica pair at twice the pair's size on twice the tail sets the zero, so
 the pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with a
-large PMOS input pair (192/2 um) and matched `rppd` resistors (Rin 7.5 kohm, Rf 50 kohm, with lead
+large PMOS input pair (192/2 um) and matched `rppd` resistors (Rin 7.5 kohm, Rf 50 kohm, with phase-advance
 capacitors across both Rf) forms the difference. G is set so that -10 dBm at 1 GHz, where T is
 highest, stays under the output's swing at slow.
 

@@ -129,7 +129,7 @@ The row of our own asks for 8% at every corner. Three attempts were recorded, ea
   op-amp now held 75% of the variance. The review of the changed plan (P1 to P3) showed that fast is
   the worst corner and that the mixed lengths split the tail unevenly, so the pair was changed again.
 - Attempt 2: all four pair devices at 12/0.75 um with 29 uA a tail, an op-amp input pair of
-  192/2 um (eight times the area) with 16/8 um loads, lead capacitors across Rf, G of 8.9. 5.06% at
+  192/2 um (eight times the area) with 16/8 um loads, phase-advance capacitors across Rf, G of 8.9. 5.06% at
   tt, 6.31% at slow_hot and 8.03% at fast. Rin's thermal noise (15 kohm) was now 11% of the variance.
 - Attempt 3: the feedback network at half the impedance (Rin 7.5 kohm, Rf 75 kohm, a DAC unit of
   40 nA to keep the 3 mV step) and tail units of 24/6 um. 4.66% at tt, 3.63% at slow, 5.87% at
@@ -176,8 +176,8 @@ size.
 
 A larger input pair puts its gate capacitance on INN and INP (the review measured 1.56 pF at
 96/2 um), and with Rin || Rf it makes a pole near the loop's crossover. Block runs of the op-amp and
-fbnet at a G of 8.9 with a 96/2 um pair and no lead capacitors gave 32 to 40 degrees over the
-corners, and retuning the Miller capacitor alone could not hold both 60 degrees and the GBW. Lead
+fbnet at a G of 8.9 with a 96/2 um pair and no phase-advance capacitors gave 32 to 40 degrees over the
+corners, and retuning the Miller capacitor alone could not hold both 60 degrees and the GBW. Phase-advance
 capacitors across both Rf (0.44 pF, with Rf of 75 kohm) cancel that pole. The `pm` bench reads 67.4
 to 78.6 degrees with GBW 64 to 102 MHz (schematic, four corners), and the difference gain rolls off
 near 5 MHz. The `pm` bench now holds SD at the level that the bias loop sets at each corner instead
@@ -343,8 +343,8 @@ The RF core is drawn by `layout/rfcore.tcl` on the kit's Magic generators. The f
   stub starts with a bar that covers those landings.
 - M2.d, where a via1 and via2 stack ties a substrate strip to its VSS track. With 0.2 um cuts the
   metal2 landing had 0.10 um2 against 0.144 um2. These stacks use 0.3 um cuts.
-- V2.b and V2.c1. RL had vias of its own on the D track next to M1's drain drops, and R3's lead
-  ended at its via's centre. RL's lead now joins the drain drops on metal2, and R3's lead runs past
+- V2.b and V2.c1. RL had vias of its own on the D track next to M1's drain drops, and R3's strap
+  ended at its via's centre. RL's strap now joins the drain drops on metal2, and R3's strap runs past
   the via.
 
 The `rise` bench then stopped on the extracted core, because it probed the vth of the pair's device
@@ -1001,11 +1001,11 @@ quarters of the tail.
 With the larger delta the output at -10 dBm and 1 GHz would have passed VDD at slow, although the
 `headroom` row at 4 GHz read -21 mV only. Rf went from 75 to 50 kohm (G near 5.5), and the trim
 DAC's reference from 25 to 17 units, which keeps the step near 2.9 mV on the smaller Rf. The higher
-feedback factor took the phase margin at fast to 55.1 degrees, and the lead capacitors could not
-hold both ends (slow fell to 45 degrees with 0.64 pF). The op-amp's Miller capacitor went from
-0.73 to 1 pF: the `pm` bench now reads 72.9 to 86.9 degrees and GBW 47 MHz at slow_hot, and
-`settle` reads 190 ns at slow_hot (schematic). The `headroom` row, which takes the larger of the
-4 and 1 GHz outputs, reads 238 mV at slow.
+feedback factor took the phase margin at fast to 55.1 degrees, and the phase-advance capacitors
+could not hold both ends (slow fell to 45 degrees with 0.64 pF). The op-amp's Miller capacitor went
+from 0.73 to 1 pF: the `pm` bench now reads 72.9 to 86.9 degrees and GBW 47 MHz at slow_hot, and
+`settle` reads 190 ns at slow_hot (schematic). The `headroom` row, which takes the larger of the 4
+and 1 GHz outputs, reads 238 mV at slow.
 
 ## Trim DAC: the fixed sink cancels VREF's droop
 
@@ -1112,8 +1112,9 @@ The RF runs' step was the cause. Gear steps capped at 6 ps read the rise at -20 
 under gear at 4 ps (25.655 against 25.786 mV), and 12 ps gear steps read it 3.5 % under. Trapezoidal
 steps are free of gear's damping: capped at 12 ps they read 25.656 mV with 26 317 points against
 gear's 50 232, and capped at 6 ps 25.795 mV. The RF benches and the model's decks now run
-trapezoidal with a 12 ps cap (24 ps at 1 GHz). Their figures at tt moved by about 2 % at most
-(the sweep's least step 0.383 to 0.374 mV, settling 141.0 to 141.5 ns, the model's calibrated
+trapezoidal with a 12 ps cap; the power bench's 1 GHz run follows a `reset`, which drops the option,
+so it still steps by gear with a 24 ps cap, as before. Their figures at tt moved by about 2 % at
+most (the sweep's least step 0.383 to 0.374 mV, settling 141.0 to 141.5 ns, the model's calibrated
 error 0.372 to 0.367 dB). The trim search's steps are set by the clock's edges and the latch, so a
 10 ns cap instead of 1 ns reads each of the ten seeds at tt with the same final code, its step
 within 1 uV and its offset within 4 uV, with 5 475 points against 13 821 (seed 1 alone: 35 against
