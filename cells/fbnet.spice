@@ -1,44 +1,56 @@
 .subckt fbnet SD SR INP INN OUT VCM VSS
 
-* INPUT RESISTORS
-* Every resistor is built of the same 10 kohm rppd unit, so the two gain
-* ratios match and the trim step follows Rf.
-* Rin is 7.5 kohm, two units in parallel then four in parallel, and Rf 50 kohm, for
-* G = Rf/(Rin + 1/(2gm)) near 5.5. G is set by the top of the range: -10 dBm at 1 GHz and the
-* slow corner, where T is highest, must stay under the op-amp's swing.
-XRinp1 SD inp_mid VSS rppd w=1u l=38.65u
+* UNIT
+* Every resistor is built of the same 10 kohm rppd unit, so each ratio is a count of units and
+* the trim step follows Rf.
+
+* SD SIDE
+* The replica runs twice the pair's current at the same density, so SR's source resistance is
+* half of SD's at every corner. The SR side is therefore built at half the SD side's impedance,
+* Rin and Rf alike, and the two gains Rref/(Rin + rs) stay equal whatever rs does. VCM's own
+* 20 kohm is part of Rref.
+XRinp1 SD inp_mid VSS rppd w=1u l=38.65u          ; 7.5 kohm
 XRinp2 SD inp_mid VSS rppd w=1u l=38.65u
 XRinp3 inp_mid INP VSS rppd w=1u l=38.65u
 XRinp4 inp_mid INP VSS rppd w=1u l=38.65u
 XRinp5 inp_mid INP VSS rppd w=1u l=38.65u
 XRinp6 inp_mid INP VSS rppd w=1u l=38.65u
-XRinn1 SR inn_mid VSS rppd w=1u l=38.65u
+XRref1 INP ref1 VSS rppd w=1u l=38.65u            ; 35 kohm, 55 kohm with VCM's source
+XRref2 ref1 ref2 VSS rppd w=1u l=38.65u
+XRref3 ref2 ref3 VSS rppd w=1u l=38.65u
+XRref4 ref3 VCM VSS rppd w=1u l=38.65u
+XRref5 ref3 VCM VSS rppd w=1u l=38.65u
+
+* SR SIDE
+* G = Rf/(Rin + rs) is near 5.5, set by -10 dBm at 1 GHz and the slow corner, where T is
+* highest and the output must stay under the op-amp's swing.
+XRinn1 SR inn_mid VSS rppd w=1u l=38.65u          ; 3.75 kohm
 XRinn2 SR inn_mid VSS rppd w=1u l=38.65u
-XRinn3 inn_mid INN VSS rppd w=1u l=38.65u
-XRinn4 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn3 SR inn_mid VSS rppd w=1u l=38.65u
+XRinn4 SR inn_mid VSS rppd w=1u l=38.65u
 XRinn5 inn_mid INN VSS rppd w=1u l=38.65u
 XRinn6 inn_mid INN VSS rppd w=1u l=38.65u
-
-* REFERENCE SIDE
-* 30 kohm here plus the 20 kohm source resistance of VCM makes Rf.
-XRref1 INP ref1 VSS rppd w=1u l=38.65u
-XRref2 ref1 ref2 VSS rppd w=1u l=38.65u
-XRref3 ref2 VCM VSS rppd w=1u l=38.65u
-XRref4 ref2 VCM VSS rppd w=1u l=38.65u
-
-* FEEDBACK SIDE
-XRfb1 INN fb1 VSS rppd w=1u l=38.65u
+XRinn7 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn8 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn9 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn10 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn11 inn_mid INN VSS rppd w=1u l=38.65u
+XRinn12 inn_mid INN VSS rppd w=1u l=38.65u
+XRfb1 INN fb1 VSS rppd w=1u l=38.65u              ; 27.5 kohm
 XRfb2 fb1 fb2 VSS rppd w=1u l=38.65u
 XRfb3 fb2 fb3 VSS rppd w=1u l=38.65u
-XRfb4 fb3 fb4 VSS rppd w=1u l=38.65u
-XRfb5 fb4 OUT VSS rppd w=1u l=38.65u
+XRfb4 fb2 fb3 VSS rppd w=1u l=38.65u
+XRfb5 fb3 OUT VSS rppd w=1u l=38.65u
+XRfb6 fb3 OUT VSS rppd w=1u l=38.65u
+XRfb7 fb3 OUT VSS rppd w=1u l=38.65u
+XRfb8 fb3 OUT VSS rppd w=1u l=38.65u
 
 * PHASE-ADVANCE CAPACITORS
-* The op-amp's large input pair puts pF of gate capacitance on INN, which with Rin || Rf took
-* 30 to 40 degrees from the loop at its crossover in block runs. Cf across each Rf cancels that pole. Both sides
-* carry one, so the difference gain rolls off alike, near 5 MHz.
-XCfb INN OUT cap_cmim w=17u l=17u                ; 0.64 pF
-XCref INP VCM cap_cmim w=17u l=17u
+* The op-amp's input pair puts pF of gate capacitance on INN and INP, which with the resistors
+* around them took 30 to 40 degrees from the loop at its crossover. A capacitor across each Rf
+* cancels that pole, with about the same time constant on both sides.
+XCfb INN OUT cap_cmim w=23u l=23u                 ; 0.79 pF, 22 ns with Rf
+XCref INP VCM cap_cmim w=20u l=20u                ; 0.60 pF across the arm
 
 * WIRING
 XCwinp INP VSS cparasitic c=5f

@@ -10,7 +10,7 @@ XMref IREF IREF VDD VDD sg13_lv_pmos w=12.75u l=50u ng=17       ; 17 units, 1 uA
 * The search truncates, so it leaves the output up to one step below VCM. The half-unit
 * source feeds IOUT during the search, and HALF (the logic's done) dumps it afterwards,
 * which lifts the output by half a step and centres the residual.
-XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.75u l=50u                  ; unit 59 nA, 2.9 mV on the 50 kohm Rf
+XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.75u l=50u                  ; unit 59 nA, 1.6 mV on the 27.5 kohm Rf
 XMs1 x1 IREF VDD VDD sg13_lv_pmos w=1.5u l=50u ng=2
 XMs2 x2 IREF VDD VDD sg13_lv_pmos w=3u l=50u ng=4
 XMs3 x3 IREF VDD VDD sg13_lv_pmos w=6u l=50u ng=8
@@ -54,8 +54,8 @@ XMihp HALFb HALF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 
 * FIXED SINK
 * 3.5 units are sunk, so code 32 nets 28 units into the summing node during the search. They
-* cancel the output's systematic offset against VREF (about 74 mV, 28 steps), which the reference
-* side's current sets in VCM's 20 kohm, and the search starts near the middle of its range.
+* cancel the output's systematic offset against VREF (about 40 mV at tt, 28 steps), which the
+* reference side's current sets in VCM's 20 kohm, and the search starts near the middle of its range.
 XMf fix IREF VDD VDD sg13_lv_pmos w=2.25u l=50u ng=3              ; 3 units
 XMfh fix IREF VDD VDD sg13_lv_pmos w=0.75u l=100u                 ; half a unit
 XMn1 fix fix VSS VSS sg13_lv_nmos w=2u l=20u                        ; 40 um2
