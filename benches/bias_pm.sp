@@ -1,22 +1,26 @@
 bias level loop gain, Middlebrook double injection at the level amplifier's output
+.include cells/det_core.spice
 
 VDD vdd 0 {vdd}
 Xcore itail ioa idac vb vcm level tap force otatail pbias vdd 0 bias_core
 Xlevel level tap amp otatail pbias vdd 0 level_amp
 
 * NEXT STAGES
-XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:4
-XMtail sd itail 0 0 sg13_lv_nmos w=96u l=6u ng=16
-XMpair vdd vb sd 0 sg13_lv_nmos w=6u l=0.75u ng=2      ; MD2
-XMpairb vdd vb sd 0 sg13_lv_nmos w=18u l=0.75u ng=6     ; MD1 through Rg
-XMrep vdd vb sr 0 sg13_lv_nmos w=48u l=0.75u ng=16      ; MR1 and MR2
-XMtailr sr itail 0 0 sg13_lv_nmos w=192u l=6u ng=32
+* D sits at VDD in DC because nothing but RL reaches it, which is harmless since Cc is a linear MIM.
+Xdet d vb itail sd sr vdd 0 det_core
+XRL vdd d 0 rppd w=8u l=8.326u                         ; one unit of the CS stage's RL
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; op-amp bias diode
 XMdac idac idac vdd vdd sg13_lv_pmos w=12.75u l=50u ng=17 ; trim DAC reference
 XCvb vb 0 cparasitic c=50f
 XCvcm vcm 0 cparasitic c=50f
-XCsd sd 0 cap_cmim w=25.8u l=25.8u
-XCsr sr 0 cap_cmim w=25.8u l=25.8u
+
+* FEEDBACK NETWORK
+* The op-amp's nodes are held at the channel's operating point at tt with code 100000, as
+* fractions of VDD, which move by 0.012 VDD at most over the corners and crossings.
+Xfb sd sr inp inn out vcm 0 fbnet
+VINP inp 0 {0.2443*vdd}
+VINN inn 0 {0.2443*vdd}
+VOUT out 0 {0.2993*vdd}
 .nodeset v(xcore.nbias)=0.4 v(pbias)={vdd-0.6}
 
 * LOOP BREAK

@@ -1,5 +1,6 @@
 bias start-up from a 10 us supply ramp, judged against the live operating point
 .include cells/bias_ref.spice
+.include cells/det_core.spice
 
 * SUPPLY
 * The op uses the DC value and the transient ramps from zero.
@@ -9,18 +10,21 @@ Rsupply supply vdd 2
 Xbias itail ioa idac vb vcm vdd 0 bias_ref
 
 * NEXT STAGES
-XMtailin itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4   ; det_core mirror, 1:4
-XMtail sd itail 0 0 sg13_lv_nmos w=96u l=6u ng=16
-XMpair vdd vb sd 0 sg13_lv_nmos w=6u l=0.75u ng=2      ; MD2
-XMpairb vdd vb sd 0 sg13_lv_nmos w=18u l=0.75u ng=6     ; MD1 through Rg
-XMrep vdd vb sr 0 sg13_lv_nmos w=48u l=0.75u ng=16      ; MR1 and MR2
-XMtailr sr itail 0 0 sg13_lv_nmos w=192u l=6u ng=32
+* D sits at VDD in DC because nothing but RL reaches it, which is harmless since Cc is a linear MIM.
+Xdet d vb itail sd sr vdd 0 det_core
+XRL vdd d 0 rppd w=8u l=8.326u                         ; one unit of the CS stage's RL
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2  ; op-amp bias diode
 XMdac idac idac vdd vdd sg13_lv_pmos w=12.75u l=50u ng=17 ; trim DAC reference
 XCvb vb 0 cparasitic c=50f
 XCvcm vcm 0 cparasitic c=50f
-XCsd sd 0 cap_cmim w=20u l=20u
-XCsr sr 0 cap_cmim w=20u l=20u
+
+* FEEDBACK NETWORK
+* The op-amp's nodes follow the supply at the channel's operating point at tt with code 100000,
+* as fractions of VDD, which move by 0.012 VDD at most over the corners and crossings.
+Xfb sd sr inp inn out vcm 0 fbnet
+EINP inp 0 supply 0 0.2443
+EINN inn 0 supply 0 0.2443
+EOUT out 0 supply 0 0.2993
 
 * REFERENCE
 * Seeding the live state lets the op find the beta multiplier's working

@@ -10,5 +10,7 @@ XMotaload otadiode otadiode VSS VSS sg13_lv_nmos w=4u l=4u
 XMotaout FORCE otadiode VSS VSS sg13_lv_nmos w=4u l=4u
 
 * COMPENSATION
-XCforce FORCE VDD cap_cmim w=18u l=18u                     ; dominant pole of the level loop
+* MD1's 1 pF Cc, reached through Rg, loads VB and costs the loop about 10 deg at its crossover.
+* The capacitor keeps the crossover under 1.7 MHz, which leaves 60 deg at slow and 1.32 V.
+XCforce FORCE VDD cap_cmim w=25u l=25u                     ; dominant pole of the level loop
 .ends level_amp
