@@ -112,6 +112,14 @@ def build(folder, header, netlist):
     return channel, blocks
 
 
+def gain_balance(gain_sd, gain_sr):
+    """|gain_sd + gain_sr| as a share of gain_sd: the common-mode gain of SD and SR at VOUT."""
+    if not gain_sd > 0 or not gain_sr < 0:
+        raise model.ModelError(f"gain_sd {gain_sd:g} and gain_sr {gain_sr:g} should be of opposite signs, "
+                               "SD's positive")
+    return abs(gain_sd + gain_sr) / gain_sd
+
+
 def finite(values):
     """Values for the JSON record, with an unbounded error as null."""
     return [float(v) if np.isfinite(v) else None for v in values]
@@ -160,6 +168,9 @@ def report(channel, blocks):
     lines += [
         f"t_spread = {max(transfer.values()) / min(transfer.values()):.4f}",
         f"gain = {channel.gain:.4f}",
+        f"gain_sd = {blocks['amp']['gain_sd']:.4f}",
+        f"gain_sr = {blocks['amp']['gain_sr']:.4f}",
+        f"gain_balance_pct = {100 * gain_balance(blocks['amp']['gain_sd'], blocks['amp']['gain_sr']):.3f}",
         f"fit_misfit_pct = {100 * blocks['misfit']:.3f}",
         f"detector_drift_pct = {100 * blocks['drift']:.3f}",
         f"compression_pct = {100 * (1 - channel.rise(4e9, -10.0) / (10 * channel.rise(4e9, -20.0))):.3f}",

@@ -336,6 +336,18 @@ def test_open_circuit_shift_takes_sr_through_its_own_gain(gain_sr):
         1e-3 + gain_sr / 8.0 * 3e-3, rel=1e-9)
 
 
+@pytest.mark.parametrize("gain_sd, gain_sr, balance", [(5.0, -5.05, 0.01), (5.05, -5.0, 0.05 / 5.05),
+                                                      (5.0, -10.0, 1.0), (5.0, -2.5, 0.5)])
+def test_gain_balance_of_known_gains(gain_sd, gain_sr, balance):
+    assert modelbench.gain_balance(gain_sd, gain_sr) == pytest.approx(balance, rel=1e-9)
+
+
+@pytest.mark.parametrize("gain_sd, gain_sr", [(-5.0, 5.0), (5.0, 5.0), (-5.0, -5.0), (0.0, -5.0)])
+def test_gain_balance_refuses_gains_of_one_sign_or_swapped(gain_sd, gain_sr):
+    with pytest.raises(model.ModelError, match="opposite signs"):
+        modelbench.gain_balance(gain_sd, gain_sr)
+
+
 @pytest.mark.parametrize("change, passes", [([0.002, -0.005], True), ([0.002, -0.02], False),
                                             ([-0.02, 0.002], False)])
 def test_a_level_that_still_moves_fails(change, passes):
@@ -361,9 +373,11 @@ def printed(lines):
 def test_block_report_prints_the_transfer_and_both_schedules(transfer, spread):
     channel = flat_channel()
     channel.frequency, channel.transfer = np.array(model.FREQUENCIES), np.array(transfer)
-    lines, curves = modelbench.report(channel, {"misfit": 0.001, "drift": 0.002})
+    amp = {"gain_sd": 8.0, "gain_sr": -7.9}
+    lines, curves = modelbench.report(channel, {"misfit": 0.001, "drift": 0.002, "amp": amp})
     figures = printed(lines)
     assert [figures[f"t_{ghz}ghz"] for ghz in (1, 4, 6)] == pytest.approx(transfer)
+    assert figures["gain_balance_pct"] == pytest.approx(1.25, rel=1e-3)
     assert figures["t_spread"] == pytest.approx(spread, rel=1e-3)
     assert figures["cal_error_frame_db"] == pytest.approx(figures["cal_error_db"], rel=0.01)
     assert figures["frame_reading_start_us"] == pytest.approx(1e6 * model.READING_START)
