@@ -33,27 +33,26 @@ BRF emf 0 V = v(env)*sin(2*pi*f_rf*time)
 RSRC emf rfin 50
 
 * VDSAT PROBE
-* One finger of XM1 alone, set to XM1's operating point once it is known, because the drawn
-* core's devices cannot be probed by name.
+* One finger of XM1 alone, its gate and drain copied from A and D, because the drawn core's
+* devices cannot be probed by name. The copies are controlled sources, so the probe draws nothing
+* from the channel.
 XPROBE probe_d probe_g 0 0 sg13_lv_nmos w=3.3u l=0.13u
-VPROBED probe_d 0 0
-VPROBEG probe_g 0 0
+EPROBED probe_d 0 xch.xcore.d 0 1
+EPROBEG probe_g 0 xch.xcore.a 0 1
 
 .control
 * CS STAGE AT REST
 op
 let d_dc = v(xch.xcore.d)
-let a_dc = v(xch.xcore.a)
 echo "d_dc_v = $&d_dc"
-alter VPROBED dc = $&d_dc
-alter VPROBEG dc = $&a_dc
-op
 let vdsat = @n.xprobe.nsg13_lv_nmos[vdss]
 echo "xm1_vdsat_v = $&vdsat"
-set vdsat = "$&vdsat"
 
-* The 12 ps trapezoidal step cap is the rise bench's.
+* The 12 ps trapezoidal step cap is the rise bench's. The probe is grounded through this run, which
+* needs no Vdsat, so that it stays out of the run's steps and convergence.
 save v(vout) i(vdd) v(xch.xcore.d)
+alter EPROBED gain = 0
+alter EPROBEG gain = 0
 
 * supply power and the top of the range at 4 GHz
 option method=trap
@@ -69,14 +68,32 @@ set vout_4ghz = "$&vout_4g"
 alterparam f_rf = 1e9
 reset
 * reset drops the trapezoidal option, so this run steps by the configuration's gear, capped at
-* 24 ps, 41 a 1 GHz period
+* 24 ps, 41 a 1 GHz period. It also empties the save list and puts the probe's gains back to one.
+save v(vout) v(xch.xcore.d) @n.xprobe.nsg13_lv_nmos[vdss]
 tran 24p $&t_end
 meas tran vout_1g avg v(vout) from=$&t_avg to=$&t_end
 meas tran d_min min v(xch.xcore.d) from=$&t_avg to=$&t_end
 echo "vout_m10dbm_1ghz_v = $&vout_1g"
 echo "d_min_1ghz_v = $&d_min"
-let cs_headroom = 1000*(d_min - $vdsat)
-echo "cs_headroom_mv = $&cs_headroom"
+
+* CS STAGE AT ITS LEAST HEADROOM
+* A window outside the run reads 0 at time 0 without failing, so the least point's time and the
+* run's own end are checked before the figure is printed.
+let margin = 1000*(v(xch.xcore.d) - @n.xprobe.nsg13_lv_nmos[vdss])
+meas tran cs_headroom min margin from=$&t_avg to=$&t_end
+meas tran t_least min_at margin from=$&t_avg to=$&t_end
+meas tran vdsat_least find @n.xprobe.nsg13_lv_nmos[vdss] at=$&t_least
+let t_last = time[length(time) - 1]
+let found = 0
+if t_last >= t_end and t_least >= t_avg and t_least <= t_end and vdsat_least > 0
+  let found = 1
+end
+if found
+  echo "cs_headroom_mv = $&cs_headroom"
+  echo "xm1_vdsat_1ghz_v = $&vdsat_least"
+else
+  echo "ERROR: XM1's least headroom at 1 GHz was not measured"
+end
 let top = vout_1g
 if $vout_4ghz > vout_1g
   let top = $vout_4ghz
