@@ -14,7 +14,7 @@ XCvb vb 0 cparasitic c=50f
 VSD sdsrc 0 {7*vdd/30 + 0.01}
 VSR srsrc 0 {7*vdd/30 + 0.01}
 RSD sdsrc sd 1.9k
-RSR srsrc sr 0.9k                     ; the replica, twice the pair, has half its source resistance
+RSR srsrc sr 0.45k                    ; the replica, four times the pair, has a quarter of its source resistance
 
 * AMPLIFIER AND FEEDBACK
 Xamp inp inn amp ioa vdd 0 opamp

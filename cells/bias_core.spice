@@ -55,7 +55,7 @@ XMforce level force VDD VDD sg13_lv_pmos w=2u l=4u ng=2
 XMsumforce sum force VDD VDD sg13_lv_pmos w=1u l=4u
 XMsumvb sum pbias VDD VDD sg13_lv_pmos w=2u l=2u
 XMsum sum sum VSS VSS sg13_lv_nmos w=20u l=8u ng=20
-XMdac dacfoot sum VSS VSS sg13_lv_nmos w=4u l=8u ng=4
+XMdac dacfoot sum VSS VSS sg13_lv_nmos w=8u l=8u ng=8
 XMdaccasc IDAC otatail dacfoot VSS sg13_lv_nmos w=1u l=1u
 
 * OP-AMP BIAS

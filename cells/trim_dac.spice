@@ -4,13 +4,13 @@
 * Every source is 50 um long with one 0.75 um finger per unit, so all ratios come from counting
 * fingers. The layout will split each into five 10 um segments. One device a source keeps the
 * channel's transient cost down, and the models' mismatch scales with the whole area either way.
-XMref IREF IREF VDD VDD sg13_lv_pmos w=12.75u l=50u ng=17       ; 17 units, 1 uA
+XMref IREF IREF VDD VDD sg13_lv_pmos w=12.75u l=50u ng=17       ; 17 units, 2 uA
 
 * BINARY SOURCES
 * The search truncates, so it leaves the output up to one step below VCM. The half-unit
 * source feeds IOUT during the search, and HALF (the logic's done) dumps it afterwards,
 * which lifts the output by half a step and centres the residual.
-XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.75u l=50u                  ; unit 59 nA, 1.6 mV on the 27.5 kohm Rf
+XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.75u l=50u                  ; unit 118 nA, 1.6 mV on the 13.75 kohm Rf
 XMs1 x1 IREF VDD VDD sg13_lv_pmos w=1.5u l=50u ng=2
 XMs2 x2 IREF VDD VDD sg13_lv_pmos w=3u l=50u ng=4
 XMs3 x3 IREF VDD VDD sg13_lv_pmos w=6u l=50u ng=8
