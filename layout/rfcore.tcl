@@ -14,7 +14,7 @@ set rg_w 0.5;    set rg_l 15.47
 set pair_w 3.0;  set pair_l 0.75; set pair_fingers 2   ;# finger width and fingers of a pair unit
 set tail_w 24.0; set tail_l 6.0;  set tail_fingers 1
 
-# Drain, source and gate of each device in the pair array, and its two rows. The rows are
+# Drain, source and gate of each device in the pair array, and its four rows. The rows are
 # point-symmetric in the pair (MD1, MD2) and in the replica (MR1, MR2), so both share the
 # array's centre. MD2 is a single unit and sits next to it.
 set nets {
@@ -25,13 +25,15 @@ set nets {
     xdet_dummy {VSS VSS VSS_GATE}
 }
 set pair_rows {
-    {xdet_xmr1 xdet_xmr2 xdet_xmd1 xdet_xmd2 xdet_xmr1 xdet_xmr1}
-    {xdet_xmr1 xdet_xmr1 xdet_xmd1 xdet_xmd1 xdet_xmr2 xdet_xmr1}
+    {xdet_xmr1 xdet_xmr2 xdet_xmr1 xdet_xmr1 xdet_xmr1}
+    {xdet_xmr1 xdet_xmd1 xdet_xmd1 xdet_xmr1 xdet_xmr2}
+    {xdet_xmr2 xdet_xmr1 xdet_xmd1 xdet_xmd2 xdet_xmr1}
+    {xdet_xmr1 xdet_xmr1 xdet_xmr1 xdet_xmr2 xdet_xmr1}
 }
 
-# Tail units from the diode outwards. SD's units sit at the second and fifth places on each
+# Tail units from the diode outwards. SD's units sit at the fourth and eighth places on each
 # side, which puts both tails' centroids on the diode with nearly equal spread.
-set tail_half {SR SD SR SR SD SR}
+set tail_half {SR SR SR SD SR SR SR SD SR SR}
 
 # GRID
 set pitch 0.6                         ;# track pitch on metal3
@@ -41,7 +43,8 @@ set band_y 4.8                        ;# capacitors over the tail row
 set bus_y 34.4;  set bus_top 38.0     ;# VSS bus under XM1 and the T-coil
 set cap_y 44.5
 set pair_y [expr {$cap_y + 0.8}]
-set top_y [expr {$cap_y + 30.0}]      ;# VBCS track over the upper capacitors
+set row_h [expr {9 * $pitch + $pair_w + 1.8}]
+set top_y [expr {$pair_y + [llength $pair_rows] * $row_h - $pitch}]   ;# VBCS track over the pair array
 
 random seed 1
 load rfcore -silent
@@ -294,7 +297,6 @@ cut 2 $rg_x $vb_y
 set unit_pitch [expr {$pair_fingers * ($pair_l + 0.38) + 0.3 + $gap}]
 set pair_x [expr {$rg_x + 3.0}]
 set pair_end [expr {$pair_x + ([llength [lindex $pair_rows 0]] + 2) * $unit_pitch - $gap}]
-set row_h [expr {9 * $pitch + $pair_w + 1.8}]
 set below {VSS VDD SR SD}
 set above {G1 - VB VSS_GATE}
 set left {VB}
@@ -303,16 +305,18 @@ set i 1
 foreach net $left {set strap_x($net) [expr {$pair_x - $i * $pitch}]; incr i}
 set i 1
 foreach net $right {set strap_x($net) [expr {$pair_end + $i * $pitch}]; incr i}
-set g1_x [expr {$pair_x + 4 * $unit_pitch - $gap / 2.0}]   ;# between MD1's two columns
+set g1_x [expr {$pair_x + 3 * $unit_pitch - $gap / 2.0}]   ;# between MD1's two columns
+set g1_rows [lsearch -all [lmap row $pair_rows {expr {"xdet_xmd1" in $row}}] 1]
 
 # G1 loads D through Cc. Its track is the first over the gates, with a spare track above it,
-# and its strap stands between MD1's columns, so only the top row's track runs out to RG.
+# and only MD1's two rows have one. The lower row holds two of MD1's units and alone runs out
+# to RG, and the strap between MD1's columns takes G1 up to the third.
 for {set r 0} {$r < [llength $pair_rows]} {incr r} {
     set base [expr {$pair_y + $r * $row_h}]
     set span [dict create VSS [expr {$pair_x - 0.6}] VSS_GATE $strap_x(VSS)]
     foreach net [concat $left $right] {dict lappend span $net $strap_x($net)}
-    dict lappend span G1 $g1_x
-    if {$r == [llength $pair_rows] - 1} {dict lappend span G1 $rg_x}
+    if {$r in $g1_rows} {dict lappend span G1 $g1_x}
+    if {$r == [lindex $g1_rows 0]} {dict lappend span G1 $rg_x}
     set tracks {}
     set i 0
     foreach net $below {dict set tracks $net [expr {$base + $i * $pitch}]; incr i}
@@ -340,7 +344,7 @@ for {set r 0} {$r < [llength $pair_rows]} {incr r} {
     }
     set tracks [dict merge $tracks $above_y]
     dict for {net y} $tracks {
-        if {$net eq "-"} continue
+        if {![dict exists $span $net]} continue
         set xs [lsort -real [dict get $span $net]]
         track [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}] $y
     }
@@ -350,16 +354,18 @@ for {set r 0} {$r < [llength $pair_rows]} {incr r} {
         if {$net ne "-"} {cut 3 $strap_x($net) [dict get $tracks $net]}
     }
     cut 3 $strap_x(VSS) [dict get $tracks VSS_GATE]
-    if {$r == 0} {set bottom_tracks $tracks}
-    set top_tracks $tracks
+    lappend row_tracks $tracks
 }
+set top_tracks [lindex $row_tracks end]
 set pair_top [expr {[dict get $top_tracks VSS_GATE] + 0.2}]
 
-# gate straps, G1 between the rows and VB down to RG's foot, and RG's head on the top G1 track
-strap $g1_x [expr {[dict get $bottom_tracks G1] - 0.2}] [expr {[dict get $top_tracks G1] + 0.2}]
-cut 3 $g1_x [dict get $bottom_tracks G1]
-cut 3 $g1_x [dict get $top_tracks G1]
-set g1_y [dict get $top_tracks G1]
+# gate straps, G1 between MD1's rows and VB down to RG's foot, and RG's head on the lower G1 track
+set g1_low [dict get [lindex $row_tracks [lindex $g1_rows 0]] G1]
+set g1_high [dict get [lindex $row_tracks [lindex $g1_rows end]] G1]
+strap $g1_x [expr {$g1_low - 0.2}] [expr {$g1_high + 0.2}]
+cut 3 $g1_x $g1_low
+cut 3 $g1_x $g1_high
+set g1_y $g1_low
 head_strap $rg_x $rg_top [expr {$g1_y + 0.3}] $rg_w
 stack 2 5 $rg_x $g1_y 0.7
 rect m5 [expr {$cc_x2 - 1.0}] [expr {$g1_y - 0.4}] [expr {$rg_x + 0.4}] [expr {$g1_y + 0.4}]
@@ -373,7 +379,7 @@ pin VB m4 $strap_x(VB) [expr {$pair_y + 1.0}]
 # in mirror order, so each tail centres on the diode.
 set tail_finger_w [expr {$tail_w / $tail_fingers}]
 set tail_pitch [expr {$tail_fingers * ($tail_l + 0.38) + 0.3 + $gap}]
-set tail_x 22.0
+set tail_x 2.5                          ;# VSS strap at the core's left edge
 set half {}
 foreach net $tail_half {lappend half [expr {$net eq "SD" ? {xdet_xtd SD ITAIL} : {xdet_xtr SR ITAIL}}]}
 set dummy {xdet_dummy VSS VSS_GATE}
