@@ -7,8 +7,8 @@ XMtail tail IB VDD VDD sg13_lv_pmos w=96u l=1u ng=12        ; 58 uA
 * INPUT PAIR
 * The wells stay on VDD. The raised threshold lifts the tail node, which
 * keeps the pair saturated above the NMOS load at 0.31 V input.
-XMinn mirror INN tail VDD sg13_lv_pmos w=384u l=2u ng=32   ; 768 um2 for flicker, sigma(dVt) 0.11 mV
-XMinp first INP tail VDD sg13_lv_pmos w=384u l=2u ng=32
+XMinn mirror INN tail VDD sg13_lv_pmos w=576u l=2u ng=48   ; 1152 um2 for flicker, sigma(dVt) 0.09 mV
+XMinp first INP tail VDD sg13_lv_pmos w=576u l=2u ng=48
 XMload mirror mirror VSS VSS sg13_lv_nmos w=16u l=8u ng=4     ; long load, 128 um2 for flicker
 XMloadout first mirror VSS VSS sg13_lv_nmos w=16u l=8u ng=4
 
