@@ -20,7 +20,7 @@ XMsense kick nbias VSS VSS sg13_lv_nmos w=1u l=1u
 XMkick pbias kick VSS VSS sg13_lv_nmos w=1u l=1u
 
 * SOURCED OUTPUTS
-XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=5.5u l=2u ng=3   ; 6.7 uA, 1:4 and 1:8 in det_core
+XMtail ITAIL pbias VDD VDD sg13_lv_pmos w=5.5u l=2u ng=3   ; 6.7 uA, 1:4 and 1:16 in det_core
 
 * VCM AND LEVEL DIVIDER
 * VCM is VDD/3 with a Thevenin resistance of 60k || 30k = 20 kohm. The level

@@ -18,7 +18,7 @@ XMsource OUT IB VDD VDD sg13_lv_pmos w=192u l=1u ng=24
 
 * MILLER COMPENSATION
 XRzero comp OUT VSS rppd w=1u l=60u                  ; 15.5 kohm
-XCmiller first comp cap_cmim w=25.8u l=25.8u            ; 1 pF, GBW 72 MHz at tt and 47 MHz at slow_hot, for G near 5.5
+XCmiller first comp cap_cmim w=25.8u l=25.8u            ; 1 pF, GBW 97 MHz at tt and 62 MHz at slow_hot
 
 * WIRING
 XCwfirst first VSS cparasitic c=5f

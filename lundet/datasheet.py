@@ -593,9 +593,12 @@ A quasi T-coil matches RFIN to 50 ohm and hands the same share of the incident w
 node from 1 to 6 GHz. An embedded common-source stage, biased by a replica of itself so that its
 drain keeps its headroom at every corner, drives the wider gate of an NMOS source-coupled pair
 (3 : 1 by finger count), whose common source (SD) rises with the square of the carrier. A matched
-replica pair without RF (SR) sets the zero, so the pair's Vgs cancels over process, supply and
-temperature. A two-stage Miller amplifier with matched `rppd` feedback resistors forms
-VOUT = VCM + G (SD - SR), with G of about 5.5, and VCM = VDD/3 is also driven out as VREF.
+replica pair without RF (SR), four times the pair on four times its tail, sets the zero, so the
+pair's Vgs cancels over process, supply and temperature. A two-stage Miller amplifier with matched
+`rppd` feedback resistors forms VOUT = VCM + G (SD - SR), with G of about 5.5 to 6, and VCM = VDD/3
+is also driven out as VREF. The SR side of the network is built at a quarter of the SD side's
+impedance, as SR's source resistance is a quarter of SD's, so the two gains stay equal at every
+corner.
 
 At power-up, with RF off, a comparator and the successive-approximation search in `rtl/sar_trim.sv`
 set a 6-bit current DAC at the amplifier's summing node so that VOUT equals VREF. The bias block
