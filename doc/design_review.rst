@@ -17,7 +17,11 @@ channel model and its bench against the specification, re-ran its decks with lon
 6 GHz, and found M1 to M7. A review of milestones 0.2 and 0.3, which read every file and ran
 the clean-clone CI, found G1 to G9. For milestone 0.4 the front end changed (the CS stage biased by
 a replica of itself, a narrower reference device in the pair), and one fresh reviewer, given the
-specification and the changed plan, found V1 to V4 with hand calculations and decks of its own.
+specification and the changed plan, found V1 to V4 with hand calculations and decks of its own. A review of
+milestone 0.4, which read every change since 0.3 and ran the clean-clone CI and the model's
+per-level errors, found K1 to K5. For milestone 0.6 the replica went to four times the pair and
+fbnet's two sides to a 4 : 1 impedance ratio, and one fresh reviewer, given the specification, the
+plan and that change, found R06-1 to R06-4 with decks of its own.
 
 .. list-table::
    :header-rows: 1
@@ -344,10 +348,10 @@ specification and the changed plan, found V1 to V4 with hand calculations and de
    * - G6
      - No planted circuit fault moved a figure of the model.
      - serious
-     - Not fixed. A fault can name a row of the model bench only once the calibrated error is met,
-       and it still misses at slow_hot. The op-amp fault's first lines now say that it moves the
-       noise row, and the item stands in ``signoff/pending`` (``model-fault``).
-     - ``signoff/pending``.
+     - Fixed once the calibrated error was met: the fault ``pair_gates_swapped`` swaps MD1's and
+       MD2's gates in the drawn pair array and names ``spec:cal_error`` (0.781 dB at tt). The model
+       bench stays one command bench, so its rerun costs the whole bench at four corners.
+     - The fault ``tests/faults/pair_gates_swapped.patch`` in ``signoff/lundet.toml``.
    * - G7
      - A tap-window test could not fail, the worst-of asserts never ran, and the test on the
        channel's own load had been replaced by one that passes.
@@ -399,3 +403,74 @@ specification and the changed plan, found V1 to V4 with hand calculations and de
      - minor now
      - Not fixed here: milestone 0.5 buffers the pin or states the largest ADC load.
      - None yet.
+   * - K1
+     - ``bias_pm`` and ``startup`` tied MD1's gate to VB and left VCM unloaded. With Rg, Cc and RL
+       the level loop read 55.6 deg at slow, and 50.8 deg at ss, wcs, 1.32 V, -10 C.
+     - serious
+     - Both benches load VB with ``det_core`` itself (D held by one RL unit) and VCM with ``fbnet``
+       (the op-amp's nodes held at the channel's operating point). XCforce went from 18 to 25 um
+       square: 64.9 to 72.3 deg at the four corners, 59.9 deg at least over the crossings.
+     - ``bias_phase_margin`` and ``startup`` rows at four corners; the five crossings run once
+       (design notes).
+   * - K2
+     - The reference arm was 25 kohm, not 30, and SR's source resistance is a fraction of SD's, so
+       gain_sd + gain_sr was -4.1 to -5.4 % of gain_sd and VB's and ITAIL's noise reached VOUT.
+     - serious
+     - fbnet's SR side is built at the ratio of SR's source resistance to SD's (now 1 : 4), so the
+       two gains match at every corner. The DAC's reference doubled to keep the step. The comments
+       on the resistors and XCfb are rewritten.
+     - ``gain_balance`` row (model bench, under 1 %) at four corners; ``trim`` and ``noise`` rows.
+   * - K3
+     - ``cs_headroom`` took XM1's Vdsat at rest, while D is lowest when A is highest.
+     - minor
+     - The power bench's probe finger follows A and D through the 1 GHz run and the row takes the
+       least of v(D) - Vdsat. The row holds at the four corners (135.9 mV at fast) and misses at
+       both ff, wcs, 85 C crossings (78.5 and 79.1 mV), which stand in ``signoff/pending``.
+     - ``cs_headroom`` row at four corners; crossings (``make crossings``).
+   * - K4
+     - The calibrated error has two limits: compression at 1 GHz at slow, noise at 6 GHz at
+       slow_hot and fast. Raising T moves the miss from one end to the other.
+     - serious
+     - A budget table first, then less noise for the same gate area on D: fbnet balanced, the
+       replica at four times the pair, the op-amp's pair at 576/2 um. The row reads 0.339 to 0.443 dB
+       at the four corners. At ss, wcs, 1.32 V, -10 C compression alone gives 0.516 dB, which no
+       noise change reaches, and that crossing stands in ``signoff/pending``.
+     - ``cal_error`` row at four corners; the design notes' budget table and three attempts.
+   * - K5
+     - The tap rows are met by 0.001 at fast and slow_hot.
+     - moderate
+     - Not fixed. The front end's gain and input capacitance did not change, so the tap reads 0.4214
+       to 0.5790 as before. The bridge MIMs and XM1's Miller load move the tap in opposite
+       directions over the corners. The item stands in ``signoff/pending`` (``tap-margin``).
+     - ``tap_min`` and ``tap_max`` rows at four corners.
+   * - R06-1
+     - With the reference side at 55 kohm, G rises about 10 % against the old formula (6.2 at slow
+       on the reviewer's deck), and the case that set G, -10 dBm at 1 GHz at slow, was not rerun.
+     - moderate
+     - G is kept for the rise's margin. The ``headroom`` row of the power bench, which takes the
+       larger of the 1 and 4 GHz outputs at -10 dBm, judges that case at every corner.
+     - ``headroom`` row at four corners.
+   * - R06-2
+     - The phase margin depends on the op-amp's output device, which the changed plan did not
+       name. With a load-matched 64/8 um output device the reviewer's loop read 47 deg at tt.
+     - minor
+     - The op-amp's output device is 20/2 um. The ``pm`` bench, with the real op-amp and fbnet,
+       reads 65.4 to 87.1 deg at the four corners.
+     - ``phase_margin`` row at four corners.
+   * - R06-3
+     - VCM's 20 kohm is 36 % of the reference side, and the divider is built of 7.5 kohm units where
+       fbnet uses 10 kohm units, so a drift of one against the other unbalances the gains.
+       The arm's current also pulls VCM 34 to 41 mV below VDD/3.
+     - minor
+     - The model bench measures the balance with the real divider at every corner (0.40 to 0.46 %).
+       VCM's droop is part of the offset that the DAC's fixed sink cancels. Drawing the divider
+       beside fbnet is left to the layout of fbnet.
+     - ``gain_balance`` row; ``offset_untrimmed`` printed at four corners.
+   * - R06-4
+     - The DAC's 0.75/50 um units lie outside the model's length range of 0.13 to 10 um, so their
+       mismatch and flicker are extrapolated.
+     - minor
+     - Not changed here. Five 0.75/10 um devices in series gave Vgs within 8 mV on the reviewer's
+       deck, and stacked sources slowed every channel run before (design notes, trim DAC).
+     - None yet.
+

@@ -4,14 +4,12 @@ lundet is a 1 to 6 GHz RF power-detector channel for one detector port of a six-
 on a wearable tissue-sensing chip. It turns the RF power at its 50 ohm input into a DC voltage above
 a reference, which a two-point calibration turns into power. It is built on IHP SG13G2 with the
 1.2 V `sg13_lv` devices, `rppd` and `rsil` resistors and `cap_cmim`, and works from 1.08 to 1.32 V
-and -10 to 85 C. This release is milestone 0.4: the front end redesigned so that its gain holds
-over the corners (the CS stage biased by a replica of itself, a pair whose driven device carries
-most of the tail), the RF core redrawn around its RF current loops, and the calibrated error judged
-on three 10 us readings as the specification gives it. The whole channel runs in transistors at
-every corner and over mismatch on the extracted core, a model built from block runs at each corner
-gives the calibrated error, and the search logic has its testbench, reset test and route through
-the kit's stock flow. The datasheet is `doc/datasheet.md`. The calibrated error misses 0.5 dB at
-slow_hot (below).
+and -10 to 85 C. This release is milestone 0.6: the difference amplifier's two gains balanced at
+every corner, the replica at four times the detector pair and a larger op-amp input pair for less
+noise, the bias loop judged with its real loads, and the calibrated error met at the four corners.
+The whole channel runs in transistors at every corner and over mismatch on the extracted core, a
+model built from block runs at each corner gives the calibrated error, and the search logic has its
+testbench, reset test and route through the kit's stock flow. The datasheet is `doc/datasheet.md`.
 
 ## Design
 
@@ -26,9 +24,9 @@ slow_hot (below).
                   │
              XM1, RL ── D ── Cc ──► MD1 ─┐     MD1 : MD2 = 3 : 1 by finger count
                        VB ──────────► MD2 ─┴─ SD    SD rises by about v^2 I''/(8 I')
-                       VB ──► MR1, MR2 ── SR   replica at twice the pair, no RF
+                       VB ──► MR1, MR2 ── SR   replica at four times the pair, no RF
 
-  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G about 5.5)
+  SD, SR ──► fbnet + opamp ──► VOUT = VCM + G (SD - SR) + trim      (G 5.3 to 6.2)
   trim_dac ──► inverting summing node      comparator (VOUT against VREF) ──► sar_trim ──► code
   bias_ref (bias_core, level_amp) ──► ITAIL, IOA, IDAC, VB, VCM = VDD/3
 ```
@@ -44,11 +42,14 @@ triode at slow, and the stage's gain is highest at fast, where the tap is lowest
 The amplified carrier drives one gate of a source-coupled NMOS pair near weak inversion whose common
 source rises with the square of the carrier. MD1 has three times MD2's fingers at one length, so it
 carries three quarters of the 27 uA tail, which gives more rise for a given swing and less
-compression at -10 dBm. A replica pair at twice the pair's size on twice the tail sets the zero, so
-the pair's Vgs cancels over process, supply and temperature. A Miller two-stage amplifier with a
-large PMOS input pair (192/2 um) and matched `rppd` resistors (Rin 7.5 kohm, Rf 50 kohm, with phase-advance
-capacitors across both Rf) forms the difference. G is set so that -10 dBm at 1 GHz, where T is
-highest, stays under the output's swing at slow.
+compression at -10 dBm. A replica pair at four times the pair's size on four times the tail sets
+the zero, so the pair's Vgs cancels over process, supply and temperature, and the replica's flicker
+reaches VOUT at a quarter of the pair's. A Miller two-stage amplifier with a large PMOS input pair
+(576/2 um) and matched `rppd` resistors forms the difference. SR's source resistance is a quarter
+of SD's, so the SR side of the network is built at a quarter of the SD side's impedance (Rin 7.5
+kohm and Rref 35 kohm plus VCM's 20 kohm against 1.875 and 13.75 kohm), and the two gains stay equal
+at every corner whatever the source resistances do. G, 5.3 to 6.2 over the corners, is set so that
+-10 dBm at 1 GHz, where T is highest, stays under the output's swing at slow.
 
 At power-up, with RF off, a StrongARM comparator behind a dynamic preamplifier (which amplifies the
 difference and lifts the common mode from VDD/3 before the latch fires) and the
@@ -68,29 +69,32 @@ Metal5, which also carries the T-coil's terminations and holds the VSS pin. Its 
 bus that ends on RL, the first unit of a row of thirteen identical rppd units with the replica
 bias's twelve. The supply decoupling capacitor CVDD (3.1 pF) and the hold capacitors stand over the
 tail row, and their bottom plates form one Metal5 plane joined to the bus. The detector pair and its
-replica share one common-centroid array of twelve two-finger units between dummies, and the
-thirteen tail units stand in one row with their diode in the middle.
+replica share one common-centroid array of twenty two-finger units between dummies, in four rows of
+five beside RG so that G1's track stays short, and the twenty-one tail units stand in one row with
+their diode in the middle.
 
 Extraction gives capacitance only, so the resistance of each RF current loop is counted by hand
 from the kit's typical figures (`doc/design_notes.md`). XM1's sources reach the VSS pin through
 0.27 ohm and its drains reach RL through 0.76 ohm. Every other supply return is under 0.5 ohm.
 
-The core measures 11222 um2 (`rfcore.area_um2`) and carries 753.7 fF of extracted wiring
-capacitance (`rfcore.wiring_fF`). Most of what sits on D and G1 is in XM1's own contact strips and
-on CC's plates (`doc/design_notes.md`). It passes DRC and LVS, its planted fault is caught, and its
-own row core_s11 reads -14.02 dB at worst (slow_hot). The figures below come from the CI run of
-e1ad7e1 named under Results, with the extracted core and the other blocks as schematics:
+The core measures 14355 um2 (`rfcore.area_um2`) and carries 1027.8 fF of extracted wiring
+capacitance (`rfcore.wiring_fF`), most of it on quiet nets along the 21-unit tail row. What sits on
+D and G1 is mostly in XM1's own contact strips and on CC's plates, and it did not change when the
+replica grew (`doc/design_notes.md`). The core passes DRC and LVS (52 devices and 8 ports), its
+planted fault is caught, and its own row core_s11 reads -14.02 dB at worst (slow_hot). The figures
+below come from the CI run of 35679e9 named under Results, with the extracted core and the other
+blocks as schematics:
 
 | row | limit | tt | slow | slow_hot | fast |
 |---|---|---|---|---|---|
-| rise | >= 12 mV | 25.66 mV | 27.11 mV | 20.48 mV | 20.18 mV |
-| s11 | <= -10 dB, 1 to 6 GHz | -15.16 dB | -14.50 dB | -14.37 dB | -15.66 dB |
+| rise | >= 12 mV | 26.03 mV | 28.04 mV | 20.46 mV | 19.79 mV |
+| s11 | <= -10 dB, 1 to 6 GHz | -15.16 dB | -14.51 dB | -14.37 dB | -15.66 dB |
 | tap_min | >= 0.42 | 0.473 | 0.532 | 0.549 | 0.421 |
 | tap_max | <= 0.58 | 0.503 | 0.571 | 0.579 | 0.440 |
 | s11_10ghz (stretch) | <= -10 dB to 10 GHz | -10.32 dB | -9.28 dB | -9.20 dB | -11.46 dB |
 
-The T-coil is centred on the extracted load of this drawing, and it meets the tap rows at the kit's
-corners by 0.001 at fast and slow_hot. The T-coil sizing module's own check of a +-10% spread of
+The T-coil is centred on the extracted load of the 0.4 drawing, which this one keeps at A and D,
+and it meets the tap rows at the kit's corners by 0.001 at fast and slow_hot. The T-coil sizing module's own check of a +-10% spread of
 every passive does not pass on this load (tap 0.419 to 0.554, `doc/design_notes.md`). The picture
 is made by `make picture` from that GDS.
 
@@ -122,7 +126,10 @@ row it prints the same figure for three readings inside one 1 ms frame (low cali
 weights and the readings' times, and T at 1, 4 and 6 GHz with its spread. The same bench runs the
 whole channel on transistors at -26, -18 and -10 dBm and 4 GHz (250 ns a level) and reports the
 largest difference from the model (`model_match`). The error without noise is printed beside the
-row.
+row. The amplifier run also gives
+gain_sd and gain_sr, the gains from SD's and SR's open-circuit voltages to VOUT, and their balance
+|gain_sd + gain_sr| / gain_sd (`gain_balance`), through which VB's and ITAIL's noise would reach
+VOUT.
 
 ## Pins
 
@@ -150,76 +157,81 @@ the raw offset was then at or beyond an end of the trim range (about 32 steps ei
 
 The datasheet, `doc/datasheet.md`, gives every row at each corner with its source and the run that
 made it. It is generated by `make datasheet` from the run `bash .ci/run` on a clean clone of commit
-e1ad7e1 with an empty HOME on 2026-12-22, which ran `signoff run` on both configurations: SIGNOFF
-OPEN on `signoff/lundet.toml` (everything that failed is on `signoff/pending`) and SIGNOFF PASS on
-`signoff/lundet_core.toml`, then `make demo`, and exited 0 in 2912 s of wall time and 224 minutes
-of CPU (the `times` line that `.ci/run` prints) on 8 cores, while `make crossings` ran three runs
-beside it. In `lundet.toml` the RF core is the netlist that Magic extracts from the drawn core, and
-every other block is its schematic with estimated wire loads. The table gives the worst corner.
-Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -10 C), slow_hot (ss, 1.08 V, 85 C) and fast
-(ff, 1.32 V, 85 C), with the kit's resistor and MIM corners.
+35679e9 with an empty HOME on 2026-12-23, which ran `signoff run` on both configurations, SIGNOFF
+PASS on `signoff/lundet.toml` and on `signoff/lundet_core.toml`, then `make demo`, and exited 0 in
+1964 s of wall time and 151 minutes of CPU (150m9s user and 1m4s system, the `times` line that
+`.ci/run` prints) on 8 cores, with nothing else running. In `lundet.toml` the RF core is the netlist
+that Magic extracts from the drawn core, and every other block is its schematic with estimated wire
+loads. The table gives the worst corner. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -10 C),
+slow_hot (ss, 1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the kit's resistor and MIM corners.
 
 | row | limit | result, worst corner | from |
 |---|---|---|---|
 | s11 | \|S11\| <= -10 dB, 1 to 6 GHz | -14.37 dB (slow_hot) | extracted core |
 | s11_10ghz (stretch) | \|S11\| <= -10 dB to 10 GHz | -9.20 dB (slow_hot), missed at slow and slow_hot | extracted core |
-| rise | >= 12 mV at -20 dBm, 4 GHz | 20.18 mV (fast), 25.66 mV at tt | extracted core |
-| offset | within +-8 mV after trim | -1.90 to +1.45 mV, ten seeds a corner | extracted core |
-| trim_step | <= 4 mV | 3.07 mV (fast) | extracted core |
-| offset_untrimmed (printed) | none | -11.3 to +13.2 mV | extracted core |
-| phase_margin | >= 55 deg | 72.9 deg (fast) | schematic |
-| settling | <= 300 ns to 2% | 190 ns (slow_hot) | extracted core |
-| power | <= 4 mW at tt | 3.17 mW | extracted core |
+| rise | >= 12 mV at -20 dBm, 4 GHz | 19.79 mV (fast), 26.03 mV at tt | extracted core |
+| offset | within +-8 mV after trim | -2.28 to +1.04 mV, ten seeds a corner | extracted core |
+| trim_step | <= 4 mV | 1.70 mV (fast) | extracted core |
+| offset_untrimmed (printed) | none | -13.9 to +10.9 mV | extracted core |
+| phase_margin | >= 55 deg | 65.4 deg (fast) | schematic |
+| settling | <= 300 ns to 2% | 268 ns (slow) | extracted core |
+| power | <= 4 mW at tt | 3.23 mW | extracted core |
 | startup | <= 5 us after the ramp | 0 us (settled before the ramp ends) | schematic |
-| sweep_monotonic | >= 0.1 mV a 4 dB step, tt | 0.374 mV | extracted core |
-| channel | >= 0.1 mV between levels | 1.96 mV (slow_hot) | extracted core |
-| cal_error | <= 0.5 dB after two-point calibration | **missed**: 0.572 dB (slow_hot); 0.367 at tt, 0.447 at slow, 0.488 at fast | model |
-| cal_error_32 (stretch) | the same to -32 dBm | 2.87 to 3.18 dB | model |
-| model_match | <= 0.5 dB, model against transistors | 0.068 dB (fast) | model and extracted core |
+| sweep_monotonic | >= 0.1 mV a 4 dB step, tt | 0.396 mV | extracted core |
+| channel | >= 0.1 mV between levels | 1.44 mV (slow_hot) | extracted core |
+| cal_error | <= 0.5 dB after two-point calibration | 0.443 dB (slow); 0.339 at tt, 0.434 at slow_hot, 0.369 at fast | model |
+| cal_error_32 (stretch) | the same to -32 dBm | 2.30 to 2.64 dB, missed | model |
+| model_match | <= 0.5 dB, model against transistors | 0.112 dB (fast) | model and extracted core |
 | logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0 | Icarus |
 | flow_route | 0 routing violations | 0 | OpenROAD flow |
 | flow_setup_slow, flow_setup_fast | >= 0 ns | 8.53 and 9.38 ns | OpenROAD flow |
 | flow_hold_slow, flow_hold_fast | >= 0 ns | 0.372 and 0.097 ns | OpenROAD flow |
 | tap_min, tap_max (own rows) | 0.42 to 0.58 over 1 to 6 GHz | 0.421 (fast) to 0.579 (slow_hot) | extracted core |
-| headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 242 mV (slow) | extracted core |
-| cs_headroom (own row) | XM1's drain at -10 dBm, 1 GHz, >= its Vdsat + 100 mV | 158 mV (fast), 261 mV at slow | extracted core |
-| bias_phase_margin (own row) | >= 55 deg | 64.1 deg (tt) | schematic |
-| noise_3sigma (own row) | 3 sigma of a 10 us reading <= 8% of the -26 dBm rise, 4 GHz | 5.37% (slow_hot) | extracted core |
-| noise_3sigma_6ghz (printed) | none | 8.74% (slow_hot) | model |
-| compression (printed) | none | 6.82% (tt) | model |
+| headroom (own row) | VDD - 0.15 V - VOUT >= 0 at -10 dBm | 221 mV (slow) | extracted core |
+| cs_headroom (own row) | XM1's drain at -10 dBm, 1 GHz, >= its Vdsat at that instant + 100 mV | 136 mV (fast) | extracted core |
+| bias_phase_margin (own row) | >= 55 deg | 64.9 deg (tt) | schematic |
+| gain_balance (own row) | \|gain_sd + gain_sr\| <= 1% of gain_sd | 0.46% (slow) | model |
+| noise_3sigma (own row) | 3 sigma of a 10 us reading <= 8% of the -26 dBm rise, 4 GHz | 4.24% (slow_hot) | extracted core |
+| noise_3sigma_6ghz (printed) | none | 6.84% (slow_hot) | model |
+| compression (printed) | none | 6.51% (tt) | model |
 | comparator_offset (own row) | sigma <= 1 mV | 0.542 mV, 30 seeds at tt | schematic |
 | comparator_offset_corners (own row) | sigma <= 1 mV | 0.749 mV (fast), ten seeds a corner | schematic |
 | comparator_decision (own row) | <= 20 ns for 0.5 mV | 13.4 ns (slow_hot) | schematic |
 | core_s11 (`lundet_core.toml`) | \|S11\| <= -10 dB, core alone | -14.02 dB (slow_hot) | extracted core |
 
-`lundet_core.toml` also passed DRC, LVS (44 devices and 8 ports), extraction (753.7 fF of wiring,
-11222 um2) and its planted layout fault, which LVS catches. The three planted faults of
-`lundet.toml` are caught: the start-up slip, the settle count of the search one cycle long, and
-the op-amp's input pair entered at a tenth of its width, which about doubles the noise and takes
-`noise_3sigma` over its limit.
+`lundet_core.toml` also passed DRC, LVS (52 devices and 8 ports), extraction (1027.8 fF of
+wiring, 14355 um2) and its planted layout fault, which LVS catches. The four planted faults of
+`lundet.toml` are caught: the start-up slip, the settle count of the search one cycle long, the
+op-amp's input pair entered at a hundredth of its width, which takes `noise_3sigma` over its limit,
+and MD1's and MD2's gates swapped in the drawn pair array, which takes `cal_error` over its limit.
 
-The calibrated error is the product's main figure, and it misses 0.5 dB at slow_hot by 0.07 dB. It
-is judged as the specification gives it: the reading and both calibration readings are each one 10
-us average with independent noise. There T at 6 GHz is 1.20, the lowest over band and corners, and 3
-sigma of one reading is 8.7% of the model's -26 dBm rise. The same three readings inside one 1 ms
-frame, which the model prints beside the row, give 0.35, 0.45, 0.43 and 0.38 dB at tt, slow,
-slow_hot and fast. Three recorded attempts on this front end came no closer than 0.07 dB, and the
-row stays on `signoff/pending` (`doc/design_notes.md`). T, the tap times the CS gain, runs from 1.20
-(slow_hot, 6 GHz) to 2.04 (slow, 1 GHz), a ratio of 1.70 against the 1.3 aimed for; most of it is
-the drain pole. The model agrees with the whole channel on transistors within 0.07 dB at every
-corner. The noise figures are `.noise` estimates, because ngspice's devices are silent in a
-transient. At the five crossings of the specification's ranges (`doc/crossings.md`, `make crossings`
-of 479c192, extracted core) every other binding row held (the stretch rows s11_10ghz and
-cal_error_32 missed at some), and the calibrated error missed by more, 0.526 to 0.639 dB (worst at
-ff, bcs, 1.08 V, 85 C). There the rise fell to 15.7 mV, 31% over its row, and XM1's drain kept 104
-mV above its Vdsat at ff, wcs, 85 C. The supply power, a row stated at tt, was 3.58 mW at ss, 1.32 V
-and -10 C and 3.91 mW at ff, wcs, 1.32 V, 85 C. The curve below is the sweep at tt, made by `make
-demo` (`doc/sweep_tt.png`).
+The calibrated error is the product's main figure. It is judged as the specification gives it: the
+reading and both calibration readings are each one 10 us average with independent noise. It meets
+0.5 dB at the four corners, and the 0.45 dB we design for, with 0.443 dB at slow, where the pair's
+compression at 1 GHz sets it (0.439 dB without noise), and 0.434 dB at slow_hot, where the noise at
+6 GHz sets it. The same three readings inside one 1 ms frame, which the model prints beside the row,
+give 0.34, 0.44, 0.33 and 0.29 dB at tt, slow, slow_hot and fast. T, the tap times the CS gain, runs
+from 1.20 (slow_hot, 6 GHz) to 2.04 (slow, 1 GHz), as in 0.4, and the error came down through the
+noise: sigma of one reading at slow_hot is 0.072 mV against 0.092 mV in 0.4. The two gains of the
+difference amplifier agree within 0.46 % at every corner, so the bias's noise no longer reaches
+VOUT. The model agrees with the whole channel on transistors within 0.112 dB at every corner. The
+noise figures are `.noise` estimates, because ngspice's devices are silent in a transient.
+
+At the five crossings of the specification's ranges (`doc/crossings.md`, `make crossings` of
+35679e9, extracted core) every other binding row held (the stretch rows s11_10ghz and
+cal_error_32 missed at some), and the calibrated error read 0.467 to 0.496 dB at four of them and
+0.519 dB at ss, wcs, 1.32 V, -10 C. There T at 1 GHz is highest, because the CS stage's current
+follows VDD - Vgs, and the pair's compression alone gives 0.516 dB, so lower noise cannot reach it.
+XM1's headroom at the instant read 78.5 and 79.1 mV at ff, wcs, 85 C at both supplies against our
+own row of 100 mV. The rise fell to 15.4 mV at ff, bcs, 1.08 V, 85 C, 28 % over its row. The supply
+power, a row stated at tt, was 3.65 mW at ss, 1.32 V, -10 C and 3.94 mW at ff, wcs, 1.32 V, 85 C.
+The curve below is the sweep at tt, made by `make demo` of that CI run (`doc/sweep_tt.png`).
 
 ![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)
 
-What is still open, the calibrated error, the planted fault that is to move a model figure, and the
-T-coil's missed +-10% spread check, is listed in `signoff/pending`, which CI prints.
+What is still open is listed in `signoff/pending`, which CI prints: the calibrated error at one
+crossing of the ranges, XM1's headroom at two, the tap rows' margin, and the T-coil's missed +-10%
+spread check.
 
 ## Use
 

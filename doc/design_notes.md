@@ -1139,3 +1139,264 @@ of one reading is 9.1 % of the -26 dBm rise at 6 GHz, so the crossings take the 
 slow_hot further. XM1's drain keeps 104 mV over its Vdsat at ff, wcs, 85 C at both supplies, 4 mV
 over the `cs_headroom` row. The supply power, a row stated at tt, is 3.58 mW at ss, 1.32 V, -10 C
 and at most 3.91 mW at the crossings (ff, wcs, 1.32 V, 85 C); at the fast corner it is 4.62 mW.
+
+## Budget: where the 0.4 design's calibrated error came from
+
+Before any change for this release we took the 0.4 design apart at tt, slow and slow_hot on its
+extracted core (commit 681ca51). The capacitance on D comes from an AC probe of the channel at rest
+with A held at AC ground and a current driven into D, read at 3.5 GHz, and each contributor is
+what the total lost when that part was cut out of the extracted netlist (Cc's terminal on D, the
+wiring capacitors on D, RL swapped for an ideal resistor of its own value). XM1's share is what
+is left. The variance at VOUT is the `noise` bench (10 us average, flicker from 1 Hz), grouped by
+device. T, the compression and the calibrated error are the model bench's block runs.
+
+| figure | tt | slow | slow_hot |
+|---|---|---|---|
+| capacitance on D, fF | 157.5 | 161.6 | 154.3 |
+| of which MD1 through Cc (with G1's wiring and Rg) | 72.3 | 76.4 | 69.0 |
+| of which XM1's drain and overlap | 56.3 | 56.4 | 56.5 |
+| of which wiring | 25.2 | 25.2 | 25.2 |
+| of which RL's body | 3.6 | 3.6 | 3.6 |
+| RL, ohm | 279 | 305 | 309 |
+| sigma of one reading, mV | 0.0834 | 0.0839 | 0.0919 |
+| op-amp input pair, % of variance | 25.5 | 24.2 | 26.3 |
+| op-amp loads | 5.8 | 5.5 | 5.8 |
+| MD1 | 22.0 | 23.2 | 22.1 |
+| MD2 | 7.3 | 7.7 | 7.4 |
+| replica | 16.7 | 17.3 | 17.0 |
+| bias_ref | 10.6 | 10.4 | 9.2 |
+| fbnet | 7.1 | 7.0 | 7.3 |
+| T at 1, 4, 6 GHz | 1.942, 1.615, 1.312 | 2.038, 1.603, 1.249 | 1.916, 1.522, 1.202 |
+| compression at 1 GHz, -10 dBm, % | 13.0 | 16.0 | 11.7 |
+| calibrated error, dB (without noise) | 0.367 (0.341) | 0.447 (0.442) | 0.572 (0.296) |
+| gain_sd + gain_sr over gain_sd, % | -4.6 | -4.1 | -5.1 |
+
+MD1's gate, reached through Cc, is the largest load on D, and the pair's flicker is tied to that
+gate area. Each 10 fF off D is worth about 10 % of the 6 GHz rise, but less gate area buys as much
+flicker, so the pair's size stays. What can move without the drawn core is the noise after it:
+the op-amp's pair, and bias_ref's share, which only reaches VOUT because the two gains differ. The
+replica's share can move too, at the cost of a redrawn pair array, because its gates are not on D.
+
+## Feedback network: the two gains differed by 5 %
+
+The reference arm was 10 + 10 + 10 || 10 kohm, 25 kohm where its comment said 30, so with VCM's
+20 kohm the SD side's Rf was 45 kohm against 50 on the SR side. The replica ran twice the pair's
+current, so SR's source resistance was also half of SD's (0.87 against 1.75 kohm at tt). No single
+arm value holds the balance over the corners, because the source resistances move with mobility
+and temperature. gain_sd + gain_sr read -4.1 to -5.4 % of gain_sd at the four corners, and VB's
+and ITAIL's noise, which reach SD and SR alike, came through at that share.
+
+The SR side is now built at the same ratio to the SD side as SR's source resistance is to SD's.
+Both gains are then Rref/(Rin + rs) with the same ratio on each side, whatever rs does. With the
+replica at twice the pair (attempt 1 below) that was Rin 3.75 kohm and Rf 27.5 kohm against 7.5
+kohm and 35 + 20 kohm, and block runs on the extracted 0.4 core read -0.47 to -0.54 %. With the
+replica at four times the pair the SR side is Rin 1.875 kohm and Rf 13.75 kohm, and the model
+bench reads 0.40 to 0.46 % at the four corners. The model bench prints gain_sd, gain_sr and
+`gain_balance_pct`, which a row of our own holds under 1 %. bias_ref's share of the variance at
+slow_hot fell from 9.2 to 3.1 %.
+
+The smaller Rf would have cut the trim step, so the DAC's reference current is doubled to 2 uA
+(`bias_core`'s XMdac) and the step stays near 1.5 mV, with a range of about +-45 mV. The fixed sink
+needed no change: the untrimmed offset at the reset code reads -1.4, +3.3, +0.3 and -7.0 mV at tt,
+slow, slow_hot and fast (block runs), within five steps of VREF. The phase-advance capacitor
+across Rf is 23 um square (0.79 pF). A larger one raised the loop's crossover at slow and took the
+margin from 92.7 degrees (23 um) to 66.2 (28 um) and 49.5 (33 um). The comment that gave 0.64 pF
+for a 17 um square is gone.
+
+## Bias: the level loop lost its margin to MD1's Cc
+
+The `bias_pm` and `startup` benches had hand copies of the pair with MD1's gate on VB, and VCM
+carried no load. Both now load VB with `det_core` itself, whose D is held by one RL unit, and VCM
+with `fbnet`, whose op-amp nodes are held at the channel's operating point. On the schematic
+`bias_pm` then read 55.4 degrees at tt and 50.8 degrees at ss, wcs, 1.32 V, -10 C, where the old
+bench read 64.1 and 57.7. MD1's 1 pF Cc behind the 8 kohm Rg loads VB and costs about 10 degrees
+at the crossover. fbnet's arm gives about 3 degrees back, because it pulls the tap down and lowers
+the loop gain.
+
+XCforce went from 18 to 25 um square. The crossover at ss, 1.32 V falls from 2.5 to 1.7 MHz, and
+the least margin over the four corners and five crossings is 60.6 degrees (65.6 at tt). `startup`
+reads 0 us everywhere, before and after. At ff, wcs, 1.32 V, 85 C the loop's DC gain is only
+11 dB, because FORCE must sit low to drive XMforce and leaves XMotaref 94 mV. The level node then
+ends 14 mV above the tap there. The margin is 84 degrees, and it is left as it is.
+
+| case | before, deg | after, deg |
+|---|---|---|
+| tt | 55.4 | 65.6 |
+| slow | 58.4 | 68.5 |
+| slow_hot | 63.5 | 72.9 |
+| fast | 61.5 | 71.4 |
+| ff, bcs, 1.08 V, 85 C | 63.9 | 73.5 |
+| ss, wcs, 1.32 V, -10 C | 50.8 | 60.6 |
+| ss, bcs, 1.08 V, -10 C | 60.0 | 70.5 |
+| ff, wcs, 1.32 V, 85 C | 76.8 | 84.1 |
+| ff, wcs, 1.08 V, 85 C | 63.4 | 72.6 |
+
+These runs had the replica at twice the pair. With the replica at four times the pair, whose
+gates double VB's load, `bias_pm` reads 64.9, 67.8, 72.3 and 70.7 degrees at tt, slow, slow_hot
+and fast, and 59.9 degrees at ss, wcs, 1.32 V, -10 C.
+
+## Front end: XM1's headroom at the instant of its lowest drain
+
+The `cs_headroom` row took the Vdsat of XM1's finger at rest, but D is lowest when A is highest,
+and there Vdsat is 22 to 28 mV larger. The `power` bench now drives its probe finger from A and D
+through controlled sources, which draw nothing from the channel, and saves the probe's Vdsat
+through the 1 GHz run. The figure is the least of V(D) - Vdsat over the last 25 ns, and
+`xm1_vdsat_1ghz_v` gives the Vdsat at that instant. The probe is grounded through the 4 GHz run.
+Note that ngspice's `reset` empties the save list as well as dropping `method=trap`, and that a
+`meas` over a window outside the run reads 0 without failing, so the bench checks the run's end and
+the instant before it prints the figure.
+
+On the extracted 0.4 core (`signoff sim ... power`, four corners and five crossings):
+
+| case | new, mV | at rest, mV |
+|---|---|---|
+| tt | 188.3 | 212.6 |
+| slow | 233.3 | 260.8 |
+| slow_hot | 188.5 | 213.5 |
+| fast | 135.9 | 157.7 |
+| ff, bcs, 1.08 V, 85 C | 132.8 | 154.6 |
+| ss, wcs, 1.32 V, -10 C | 225.1 | 251.8 |
+| ss, bcs, 1.08 V, -10 C | 292.4 | 316.1 |
+| ff, wcs, 1.32 V, 85 C | **78.5** | 104.0 |
+| ff, wcs, 1.08 V, 85 C | **79.1** | 104.2 |
+
+The row holds at the four corners and misses 100 mV at both ff, wcs, 85 C crossings. D rests at
+0.55 V there, a threshold above ground at fast and hot, and the 1 GHz swing of 0.22 V takes it
+within 79 mV of Vdsat. Raising D means lifting XM1's drain above its own Vgs, which lowers the
+stage's gain and its Miller load and moves the tap, whose rows hold by 0.001. It stays listed in
+`signoff/pending`.
+
+## Model: three attempts on the 0.6 design
+
+Each attempt ran the model's block runs (the model bench without its check on transistors) at the
+four corners and five crossings on the extracted core, and the model bench itself at the four
+corners. Calibrated error on three 10 us readings in dB, worst frequency in GHz in brackets:
+
+| attempt | tt | slow | slow_hot | fast |
+|---|---|---|---|---|
+| 0.4 design (681ca51) | 0.367 (6) | 0.447 (1) | 0.572 (6) | 0.488 (6) |
+| 1: fbnet balanced at 2 : 1, op-amp pair 384/2 um, 0.4 core | 0.341 (1) | 0.449 (1) | 0.479 (6) | 0.405 (6) |
+| 2: replica at four times the pair, fbnet at 4 : 1, core redrawn | 0.337 (1) | 0.444 (1) | not measured | 0.380 (6) |
+| 3: as 2 with the op-amp pair at 576/2 um | 0.339 (1) | 0.443 (1) | 0.434 (6) | 0.369 (6) |
+
+| attempt | ff, bcs, 1.08 V, 85 C | ss, wcs, 1.32 V, -10 C | ss, bcs, 1.08 V, -10 C | ff, wcs, 1.32 V, 85 C | ff, wcs, 1.08 V, 85 C |
+|---|---|---|---|---|---|
+| 0.4 design (`make crossings` of 479c192) | 0.639 | 0.526 | 0.607 | 0.540 | 0.527 |
+| 1 | 0.543 (6) | 0.525 (1) | 0.542 (6) | 0.503 (1) | 0.483 (1) |
+| 2 | 0.507 (6) | 0.518 (1) | 0.509 (6) | 0.492 (1) | 0.472 (1) |
+| 3 | 0.485 (6) | 0.519 (1) | 0.496 (6) | 0.489 (1) | 0.467 (1) |
+
+Attempt 1 needed no change to the drawn core. It balanced fbnet and doubled the op-amp's input
+pair, and took sigma of one reading at slow_hot from 0.092 to 0.080 mV. It met the row at the four
+corners, but not the 0.45 dB we design for at slow_hot. Attempt 2 halved the replica's share of
+the variance (21 to 13 % at slow_hot) at the cost of 65 uW and a redrawn pair array. Its model
+bench at slow_hot stalled in the detector run and was stopped by its 30 minute time-out (next
+note), so that corner has no figure. Attempt 3 is the committed design. It meets the row at the
+four corners with the 0.45 dB we design for, and four of the five crossings under 0.5 dB. Its
+other figures at the four corners: model_match 0.058 to 0.112 dB, gain_balance 0.40 to 0.46 %,
+sigma of one reading 0.064 to 0.072 mV (`noise` bench), and the calibrated error without noise
+0.224 (fast) to 0.439 dB (slow).
+
+At ss, wcs, 1.32 V, -10 C the error is compression, not noise. The pair's compression alone gives
+0.516 dB at 1 GHz, because the CS stage's gain follows VDD - Vgs and T at 1 GHz is highest there.
+Lower noise cannot help it. A larger tail current moves the pair toward strong inversion and
+trades that crossing against the noise-limited ones. With the op-amp pair at 768/2 um, 9 % more
+tail gave 0.508 dB there and 0.509 dB at ss, bcs, 1.08 V, -10 C, and 20 % more gave 0.481 and
+0.531 dB. No single tail current met both. Meeting that crossing needs a flatter T over supply or
+frequency, which the resistively loaded stage does not give, so it stays on `signoff/pending`.
+
+## Model bench: the detector run stalled at slow_hot
+
+With attempt 2's cells the model bench at slow_hot did not finish its detector run (eight RF
+levels on the extracted core, trapezoidal steps capped at 12 ps) in 30 minutes, and a second run of
+the same deck outside signoff ran on for four minutes before it was stopped, against about one
+minute at the other corners. The same deck with attempt 3's cells, whose only difference is the
+op-amp's input pair (the op-amp is not in the detector deck), finished in about two minutes, and
+so did every other corner and crossing. We did not find the cause. The planted faults and the
+crossings run the same deck, so a stall would show there as a time-out, which fails the run.
+
+## Op-amp: settling sets the size of the input pair
+
+The op-amp's input pair holds most of the variance that is not the detector's. Its gate
+capacitance sits on INP behind the SD side's 7.5 kohm and 55 kohm, so it slows the path from SD to
+VOUT. On the extracted core with the replica at four times the pair (`settle` bench, 2 % of a step
+from -40 to -15 dBm):
+
+| input pair | settling at slow | settling at slow_hot | phase margin, least of four corners |
+|---|---|---|---|
+| 384/2 um | not run | 197 ns | 69.2 deg (fast) |
+| 576/2 um | 268 ns | 267 ns | 65.4 deg (fast) |
+| 768/2 um | 293 ns | 309 ns | 62.7 deg (fast) |
+
+The 768 um pair misses the 300 ns row at slow_hot. The design keeps 576 um.
+
+## Layout: the replica at four times the pair
+
+The replica now has four times the pair's devices on sixteen tail units. The pair array holds
+twenty two-finger units between dummies, in four rows of five. With two rows of ten the array's
+centre, and MD1 with it, would have moved two columns away from RG. A trial of that shape gave
+19.88 fF on G1 against 18.81 fF for four rows, for 1867 um2 less area. In four rows the centre
+stays beside RG. Row 1 is the old upper row, at the same height, and holds two of MD1's units, so
+RG's head and its link to CC are unchanged and G1's track to MD1 is 3.2 um shorter. Rows 0 and 3
+hold only the replica and carry no G1 track. Each unit's mirror image through the centre belongs
+to the same device, except that MD2's image is a unit of MD1.
+
+| row | units, left to right |
+|---|---|
+| 3 | MR1 MR1 MR1 MR2 MR1 |
+| 2 | MR2 MR1 MD1 MD2 MR1 |
+| 1 | MR1 MD1 MD1 MR1 MR2 |
+| 0 | MR1 MR2 MR1 MR1 MR1 |
+
+Each side of the tail row's diode holds SR SR SR SD SR SR SR SD SR SR, counted outwards and
+mirrored, which gives mean square distances of 40 (SD) and 38.1 (SR) unit pitches squared. The row
+is 166.8 um long and starts at the core's left edge. The VBCS track runs one pitch over the array's
+top row. The figures below come from `signoff run signoff/lundet_core.toml` on the previous drawing
+(whose LVS failed against the new schematic) and on this one. Net capacitances are sums over the
+extracted netlist.
+
+| figure | previous drawing | this drawing |
+|---|---|---|
+| rfcore.area_um2 | 11222 um2 | 14355 um2 |
+| rfcore.wiring_fF | 753.7 fF | 1027.8 fF |
+| D | 28.09 fF | 28.08 fF |
+| G1 | 19.26 fF | 18.81 fF |
+| SD | 87.7 fF | 106.7 fF |
+| SR | 138.0 fF | 224.7 fF |
+
+Most of the added wiring is on quiet nets: ITAIL to VSS along the longer tail row (151 fF more),
+SR to VSS and SR to ITAIL. The pair's Metal4 returns run 20.4 um further up, which counts about
+5.6 ohm more a strap and carries DC only. XM1, RL, CC and the T-coil are drawn as before, so the
+loop resistances counted for 0.4 stand, and the `s11` bench reads the tap from 0.4214 (fast) to
+0.5790 (slow_hot) as before. D and G1 are unchanged within 0.5 fF.
+
+## Model: the planted fault
+
+`tests/faults/pair_gates_swapped.patch` swaps MD1's and MD2's gate nets in the pair array's table,
+so the single MD2 unit takes G1's carrier and MD1's three units sit on VB. The fault names
+`spec:cal_error` and is built with `make layout`. On a patched copy the model bench at tt read
+0.781 dB against 0.337 dB unpatched, with the -26 dBm rise at 0.38 (1 GHz) and 0.42 (4 GHz) of its
+value. The op-amp's fault had to change with the op-amp: a tenth of the new pair's width raises
+sigma by only about half, which leaves the noise row met, so the slip is now 5.76 um for 576 um.
+The `noise` bench then reads 18.2 % at tt and 24.9 % at slow_hot against 8 %.
+
+## CI: the run of 35679e9
+
+`bash .ci/run` on a clean clone of 35679e9 with an empty HOME exited 0 in 1964 s of wall time and
+151 CPU-minutes (150m9s user, 1m4s system) on 8 cores, with nothing else running: SIGNOFF PASS on
+both configurations, the spec check 926 s, the four planted faults 733 s, then `make demo`. The
+run of 681ca51 took 2118 s and 204 CPU-minutes on the previous machine. The model bench's fault
+reruns the whole bench at four corners, which is most of the 733 s. We did not measure the spec
+check's share by bench, nor rerun 681ca51 on this machine.
+
+## Crossings: the 0.6 design at the crossings of the ranges
+
+`make crossings` of 35679e9 ran every bench with corners once at each of the five crossings
+(`doc/crossings.md`). Every binding row held except the calibrated error at ss, wcs, 1.32 V, -10 C
+(0.519 dB, compression at 1 GHz, see the attempts above), and our own `cs_headroom` row missed at
+ff, wcs, 85 C at both supplies (78.5 and 79.1 mV). The calibrated error at the other four reads
+0.467 to 0.496 dB, against 0.526 to 0.639 dB for 0.4. The bias loop's margin is 59.9 degrees at
+least (ss, wcs, 1.32 V, -10 C), settling 256.5 ns at most (same crossing), and gain_balance 0.29 to
+0.47 %. The rise is least at ff, bcs, 1.08 V, 85 C, 15.36 mV against 12 (28 % over, 15.68 mV in
+0.4). The tap reads 0.4445 to 0.5569, inside
+the rows by 0.02 at least.
