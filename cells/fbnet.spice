@@ -22,8 +22,8 @@ XRref4 ref3 VCM VSS rppd w=1u l=38.65u
 XRref5 ref3 VCM VSS rppd w=1u l=38.65u
 
 * SR SIDE
-* G = Rf/(Rin + rs) is near 5.5, set by -10 dBm at 1 GHz and the slow corner, where T is
-* highest and the output must stay under the op-amp's swing.
+* G = Rf/(Rin + rs) is 5.3 to 6.2 over the corners, set by -10 dBm at 1 GHz and the slow
+* corner, where T is highest and the output must stay under the op-amp's swing.
 XRinn1 SR inn_mid VSS rppd w=1u l=38.65u          ; 1.875 kohm
 XRinn2 SR inn_mid VSS rppd w=1u l=38.65u
 XRinn3 SR inn_mid VSS rppd w=1u l=38.65u
@@ -64,8 +64,9 @@ XRfb13 fb2 OUT VSS rppd w=1u l=38.65u
 
 * PHASE-ADVANCE CAPACITORS
 * The op-amp's input pair puts pF of gate capacitance on INN and INP, which with the resistors
-* around them took 30 to 40 degrees from the loop at its crossover. A capacitor across each Rf
-* cancels that pole, with about the same time constant on both sides.
+* around them took 30 to 40 degrees from the loop at its crossover. The capacitor across Rf
+* cancels that pole at INN, and the one across the arm does the same at INP. Their time
+* constants are 11 and 21 ns, so the two gains part only at a few MHz, far above a reading's band.
 XCfb INN OUT cap_cmim w=23u l=23u                 ; 0.79 pF, larger ones lift the crossover at slow
 XCref INP VCM cap_cmim w=20u l=20u                ; 0.60 pF across the arm
 

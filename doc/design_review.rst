@@ -470,7 +470,9 @@ plan and that change, found R06-1 to R06-4 with decks of its own.
      - The DAC's 0.75/50 um units lie outside the model's length range of 0.13 to 10 um, so their
        mismatch and flicker are extrapolated.
      - minor
-     - Not changed here. Five 0.75/10 um devices in series gave Vgs within 8 mV on the reviewer's
-       deck, and stacked sources slowed every channel run before (design notes, trim DAC).
-     - None yet.
+     - The length is not changed here. Five 0.75/10 um devices in series gave Vgs within 8 mV on
+       the reviewer's deck, and stacked sources slowed every channel run before (design notes, trim
+       DAC). The reviewer's note on the sink's compliance held: with 2 uA the cascode of IDAC's sink
+       left saturation at both slow corners, and the DAC's fingers are now twice as wide.
+     - An operating point of the channel at four corners (design notes); ``trim`` rows.
 

@@ -1400,3 +1400,14 @@ least (ss, wcs, 1.32 V, -10 C), settling 256.5 ns at most (same crossing), and g
 0.47 %. The rise is least at ff, bcs, 1.08 V, 85 C, 15.36 mV against 12 (28 % over, 15.68 mV in
 0.4). The tap reads 0.4445 to 0.5569, inside
 the rows by 0.02 at least.
+
+## Trim DAC: the doubled reference current took its sink's cascode out of saturation
+
+Doubling IDAC to 2 uA, for the smaller Rf, raised the Vsg of the DAC reference's 0.75/50 um units,
+so IREF (the drain of IDAC's cascoded sink in `bias_core`) fell to 0.33 V at slow_hot. An
+operating point of the channel then gave XMdaccasc 103 mV across it against a Vdsat of 171 mV at
+slow_hot, and 85 against 131 mV at slow, which leaves the sink without its output resistance. The
+trim rows still passed in the CI run of 35679e9. Every source of the DAC is now twice as wide at
+the same 50 um length, so each finger carries its old current density. The same operating points
+give 202 against 165 mV at slow_hot, 169 against 128 mV at slow, and IDAC of 1.45 uA (slow_hot),
+1.84 uA (tt) and 2.29 uA (fast), as before within 1 %.
