@@ -1411,3 +1411,10 @@ trim rows still passed in the CI run of 35679e9. Every source of the DAC is now 
 the same 50 um length, so each finger carries its old current density. The same operating points
 give 202 against 165 mV at slow_hot, 169 against 128 mV at slow, and IDAC of 1.45 uA (slow_hot),
 1.84 uA (tt) and 2.29 uA (fast), as before within 1 %.
+
+After the DAC's sources were widened (d22fa56), `bash .ci/run` on a clone of that commit in an
+empty folder with an empty HOME exited 0 in 2157 s and 163 CPU-minutes (162m11s user, 1m3s system),
+SIGNOFF PASS on both configurations, the spec check 922 s and the planted faults 859 s, and `make
+demo` run again in that clone exited 0. Against 35679e9 the rows moved by little: settling 267.8 to
+270.2 ns at worst, the offset after trim -2.34 to +0.99 mV, the calibrated error 0.341 to 0.443 dB.
+
