@@ -10,7 +10,7 @@ Xlevel level tap amp otatail pbias vdd 0 level_amp
 Xdet d vb itail sd sr vdd 0 det_core
 XRL vdd d 0 rppd w=8u l=8.326u                         ; one unit of the CS stage's RL
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2    ; op-amp bias diode
-XMdac idac idac vdd vdd sg13_lv_pmos w=25.5u l=50u ng=17 ; trim DAC reference
+XMdac idac idac vdd vdd sg13_lv_pmos w=5.1u l=10u ng=17 ; trim DAC reference
 XCvb vb 0 cparasitic c=50f
 XCvcm vcm 0 cparasitic c=50f
 

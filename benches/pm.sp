@@ -6,7 +6,7 @@ Xbias itail ioa idac vb vcm vdd 0 bias_ref
 
 * BIAS LOADS
 XMtail itail itail 0 0 sg13_lv_nmos w=24u l=6u ng=4
-XMdac idac idac vdd vdd sg13_lv_pmos w=25.5u l=50u ng=17
+XMdac idac idac vdd vdd sg13_lv_pmos w=5.1u l=10u ng=17
 XCvb vb 0 cparasitic c=50f
 
 * DETECTOR NODES

@@ -1,24 +1,23 @@
 .subckt trim_dac D5 D4 D3 D2 D1 D0 HALF IOUT IREF VDD VSS
 
 * REFERENCE
-* Every source is 50 um long with one 1.5 um finger per unit, so all ratios come from counting
-* fingers. The fingers are twice as wide as for 1 uA of IREF, so 2 uA leaves each at the same
-* density and IREF stays high enough for IDAC's cascoded sink at slow. The layout will split each
-* into five 10 um segments. One device a source keeps the channel's transient cost down, and the
-* models' mismatch scales with the whole area either way.
-XMref IREF IREF VDD VDD sg13_lv_pmos w=25.5u l=50u ng=17       ; 17 units, 2 uA
+* Every unit is one 0.3/10 um finger, so all ratios come from counting fingers and a half unit
+* is two in series. The length is kept short because IREF's gate area, which grows as the square
+* of the length at a fixed density, sets how soon the sources follow a supply ramp.
+XMref IREF IREF VDD VDD sg13_lv_pmos w=5.1u l=10u ng=17        ; 17 units, 2 uA
 
 * BINARY SOURCES
 * The search truncates, so it leaves the output up to one step below VCM. The half-unit
 * source feeds IOUT during the search, and HALF (the logic's done) dumps it afterwards,
 * which lifts the output by half a step and centres the residual.
-XMs0 x0 IREF VDD VDD sg13_lv_pmos w=1.5u l=50u                  ; unit 118 nA, 1.6 mV on the 13.75 kohm Rf
-XMs1 x1 IREF VDD VDD sg13_lv_pmos w=3u l=50u ng=2
-XMs2 x2 IREF VDD VDD sg13_lv_pmos w=6u l=50u ng=4
-XMs3 x3 IREF VDD VDD sg13_lv_pmos w=12u l=50u ng=8
-XMs4 x4 IREF VDD VDD sg13_lv_pmos w=24u l=50u ng=16
-XMs5 x5 IREF VDD VDD sg13_lv_pmos w=48u l=50u ng=32              ; 32 units
-XMsh xh IREF VDD VDD sg13_lv_pmos w=1.5u l=100u                 ; half a unit
+XMs0 x0 IREF VDD VDD sg13_lv_pmos w=0.3u l=10u                  ; unit 118 nA, 1.6 mV on the 13.75 kohm Rf
+XMs1 x1 IREF VDD VDD sg13_lv_pmos w=0.6u l=10u ng=2
+XMs2 x2 IREF VDD VDD sg13_lv_pmos w=1.2u l=10u ng=4
+XMs3 x3 IREF VDD VDD sg13_lv_pmos w=2.4u l=10u ng=8
+XMs4 x4 IREF VDD VDD sg13_lv_pmos w=4.8u l=10u ng=16
+XMs5 x5 IREF VDD VDD sg13_lv_pmos w=9.6u l=10u ng=32              ; 32 units
+XMsh xhs IREF VDD VDD sg13_lv_pmos w=0.3u l=10u                 ; half a unit
+XMsh2 xh IREF xhs VDD sg13_lv_pmos w=0.3u l=10u
 
 * STEERING SWITCHES
 * A low bit steers its current into IOUT and a high bit dumps it to VSS. The source never
@@ -58,8 +57,9 @@ XMihp HALFb HALF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * 3.5 units are sunk, so code 32 nets 28 units into the summing node during the search. They
 * cancel the output's systematic offset against VREF (about 40 mV at tt, 28 steps), which the
 * reference side's current sets in VCM's 20 kohm, and the search starts near the middle of its range.
-XMf fix IREF VDD VDD sg13_lv_pmos w=4.5u l=50u ng=3              ; 3 units
-XMfh fix IREF VDD VDD sg13_lv_pmos w=1.5u l=100u                 ; half a unit
+XMf fix IREF VDD VDD sg13_lv_pmos w=0.9u l=10u ng=3              ; 3 units
+XMfh fixs IREF VDD VDD sg13_lv_pmos w=0.3u l=10u                ; half a unit
+XMfh2 fix IREF fixs VDD sg13_lv_pmos w=0.3u l=10u
 XMn1 fix fix VSS VSS sg13_lv_nmos w=2u l=20u                        ; 40 um2
 XMn3 IOUT fix VSS VSS sg13_lv_nmos w=2u l=20u
 

@@ -470,9 +470,14 @@ plan and that change, found R06-1 to R06-4 with decks of its own.
      - The DAC's 0.75/50 um units lie outside the model's length range of 0.13 to 10 um, so their
        mismatch and flicker are extrapolated.
      - minor
-     - The length is not changed here. Five 0.75/10 um devices in series gave Vgs within 8 mV on
-       the reviewer's deck, and stacked sources slowed every channel run before (design notes, trim
-       DAC). The reviewer's note on the sink's compliance held: with 2 uA the cascode of IDAC's sink
-       left saturation at both slow corners, and the DAC's fingers are now twice as wide.
+     - The units are now 0.3/10 um at the same density (U1), inside the range. The reviewer's note
+       on the sink's compliance held: with 2 uA the cascode of IDAC's sink left saturation at both
+       slow corners, and the DAC's fingers were made twice as wide.
      - An operating point of the channel at four corners (design notes); ``trim`` rows.
+   * - U1
+     - After a 10 us supply ramp the DAC's reference took 18 to 25 us to settle, so a search
+       released 5 us later missed 8 mV.
+     - serious
+     - DAC units of 0.3/10 um, a 25th of IREF's gate area.
+     - ``startup_dac`` and ``powerup_offset`` rows.
 

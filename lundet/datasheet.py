@@ -634,7 +634,7 @@ PINS = """\
 | VOUT | output | detector output, VCM at zero input, for a load of 2 pF |
 | VREF | output | VCM (VDD/3) for a pseudo-differential ADC, high-impedance load only |
 | CLK | input | search clock, 10 MHz |
-| RST_N | input | low holds the search at code 32 (100000), the rising edge starts it |
+| RST_N | input | low holds the search at code 32 (100000), the rising edge starts it; it may rise 5 us after VDD reaches 1.08 V |
 | TRIM_OVR | input | high makes the DAC take TRIM_IN at once, low returns the search's code |
 | TRIM_IN[5:0] | input | DAC code while TRIM_OVR is high |
 | TRIM_OUT[5:0] | output | code at the DAC (CODE5 to CODE0 of `channel`) |
@@ -646,9 +646,11 @@ The analog top `cells/channel.spice` has the pins VDD, VSS, RFIN, VOUT, VREF, CO
 DECISION and CAL_DONE. The search logic drives CODE, STROBE and CAL_DONE through standard-cell
 buffers of the kit and reads the comparator's DECISION. STROBE and DECISION stay inside the channel.
 
-The search starts on the rising edge of RST_N. It waits 32 clock cycles, then decides one bit every
-nine cycles from the top bit down, and raises CAL_DONE 86 cycles after RST_N was released. RF must be
-off while it runs. The search truncates, so CAL_DONE also removes a half-unit source from the DAC,
+The bias and the DAC's reference settle within 0.2 us of the end of a 10 us supply ramp, so RST_N
+may rise 5 us after VDD reaches the bottom of its range (1.08 V). The `powerup` bench ramps VDD from
+0 V over 10 us and releases RST_N at that time at every corner. The search starts on the rising edge
+of RST_N. It waits 32 clock cycles, then decides one bit every nine cycles from the top bit down, and
+raises CAL_DONE 86 cycles after RST_N was released. RF must be off while it runs. The search truncates, so CAL_DONE also removes a half-unit source from the DAC,
 which centres the residual offset within half a step. While TRIM_OVR is high the DAC takes
 TRIM_IN[5:0] directly, during or after a search, and TRIM_OUT follows it.
 

@@ -44,7 +44,7 @@ def table_line(text, row):
 def test_every_bench_with_corners_runs_at_each_crossing():
     config = load_config(ROOT / crossings.CONFIG, root=ROOT)
     work = crossings.jobs(config)
-    benches = {"s11", "rise", "trim", "pm", "settle", "power", "startup", "sweep", "channel", "bias_pm",
+    benches = {"s11", "rise", "trim", "pm", "settle", "power", "startup", "powerup", "sweep", "channel", "bias_pm",
                "noise", "comparator", "model"}
     assert {job.bench for job in work} == benches
     assert len(work) == len(benches) * len(crossings.CROSSINGS)

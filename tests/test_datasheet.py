@@ -130,7 +130,8 @@ def test_places_with_conditions_and_statistics_are_read(tmp_path):
 
 @pytest.mark.parametrize("bench, label", [
     ("s11", "extracted core"), ("trim", "extracted core"), ("noise", "extracted core"),
-    ("pm", "schematic"), ("bias_pm", "schematic"), ("startup", "schematic"), ("comparator", "schematic"),
+    ("pm", "schematic"), ("bias_pm", "schematic"), ("startup", "extracted core"), ("powerup", "extracted core"),
+    ("comparator", "schematic"),
     ("model", "model, extracted core"), ("logic", "Icarus"), ("flow", "OpenROAD flow"),
 ])
 def test_project_bench_sources(bench, label):

@@ -38,7 +38,7 @@ VINP inp 0 {v_inp}
 VINN inn 0 {v_inn}
 VOUT out 0 {v_out}
 XMopamp ioa ioa vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; op-amp bias diode
-XMdac idac idac vdd vdd sg13_lv_pmos w=25.5u l=50u ng=17    ; trim DAC reference
+XMdac idac idac vdd vdd sg13_lv_pmos w=5.1u l=10u ng=17    ; trim DAC reference
 
 * WIRE LOADS
 XWB b 0 cparasitic c=15f

@@ -140,7 +140,7 @@ VOUT.
 | VOUT | output | detector output, zero level VCM, loaded by 2 pF |
 | VREF | output | VCM (VDD/3) for a pseudo-differential ADC, high-impedance load only |
 | CLK | input | search clock, 10 MHz |
-| RST_N | input | low holds the search at code 100000, the rising edge starts it |
+| RST_N | input | low holds the search at code 100000, the rising edge starts it; it may rise 5 us after VDD reaches 1.08 V |
 | TRIM_OVR | input | high makes the DAC take TRIM_IN at once, during or after a search; low returns the search's code |
 | TRIM_IN[5:0] | input | DAC code under override |
 | TRIM_OUT[5:0] | output | code at the DAC (CODE5 to CODE0 of `channel`) |
@@ -149,8 +149,10 @@ VOUT.
 The analog top `cells/channel.spice` has the pins VDD VSS RFIN VOUT VREF CODE5 to CODE0 STROBE
 DECISION CAL_DONE. The search logic drives CODE, STROBE and CAL_DONE through kit standard-cell
 buffers and reads DECISION. In ngspice it runs inside the transient through `d_cosim` and Icarus
-(`benches/sar_logic.inc`). RF must be off while the search runs. The search takes 86 clock cycles
-from the release of RST_N. A search that ends at code 0 or 63 is reported as out of range, because
+(`benches/sar_logic.inc`). The bias and the DAC's reference settle within 0.2 us of the end of a
+10 us supply ramp, so RST_N may rise 5 us after VDD reaches the bottom of its range (1.08 V), and the
+`powerup` bench releases it there at every corner after a 10 us ramp from 0 V. RF must be off while
+the search runs. The search takes 86 clock cycles from the release of RST_N. A search that ends at code 0 or 63 is reported as out of range, because
 the raw offset was then at or beyond an end of the trim range (about 32 steps either side of VREF).
 
 ## Results

@@ -1418,3 +1418,59 @@ SIGNOFF PASS on both configurations, the spec check 922 s and the planted faults
 demo` run again in that clone exited 0. Against 35679e9 the rows moved by little: settling 267.8 to
 270.2 ns at worst, the offset after trim -2.34 to +0.99 mV, the calibrated error 0.341 to 0.443 dB.
 
+
+## Trim DAC: the reference took 18 to 25 us to start after the supply ramp
+
+IREF is the common gate of the DAC's reference XMref and of every source mirrored from it. With
+0.75/50 um and then 1.5/50 um units it carried about 6500 um2 of gate, roughly 65 pF, which the
+sink in `bias_core` (XMdaccasc, 1.45 to 2.3 uA over the corners) had to pull down from VDD after
+the supply ramp. The gate's time constant at a fixed current density grows with the square of the
+length, so the DAC's currents crept up for about 20 us after the ramp, and a search released 5 us
+after VDD reached 1.08 V decided its top bits while the units were a third to a half of their value.
+
+Our benches missed it. The `startup` bench loaded IDAC with one diode the size of XMref, a fifth of
+the gate on IREF in `channel`, and judged the beta multiplier's current alone. The `trim` and
+`channel` benches start from the operating point at full VDD. The `startup` bench now runs the whole
+channel (extracted core) from a 10 us ramp with the search held in reset by kit buffers, and judges
+every bias output and the DAC's reference current against the operating point (`startup_dac` is
+our own row for the reference). The new `powerup` bench ramps VDD from 0 V over 10 us with no
+operating point, releases RST_N 5 us after VDD reaches 1.08 V and reads the offset 20 us after
+CAL_DONE (`powerup_offset`, nominal devices). On the design before the change, `signoff sim
+signoff/lundet.toml startup` and `powerup` read:
+
+| corner | DAC reference within 2 %, after the ramp | offset after the search, code |
+|---|---|---|
+| tt | 19.7 us | -8.70 mV, 27 |
+| slow | 21.8 us | -8.15 mV, 23 |
+| slow_hot | 25.1 us | -11.25 mV, 23 |
+| fast | 18.2 us | -8.75 mV, 31 |
+
+Every other bias output (the beta multiplier, ITAIL, IOA, IDAC's sink, VB and VREF) was within 2 %
+before the ramp ended.
+
+The DAC's units are now 0.3/10 um, the same W/L and so the same current density and Vsg, with a
+twenty-fifth of the gate area, and the two half units are two such fingers in series. The length is
+then inside the models' range of 0.13 to 10 um. Scaling every source by the same factor in the
+`startup` deck at slow_hot gave the reference within 2 % 25.1 us after the ramp at 50 um, 3.59 us
+at 25 um, 1.53 us at 20 um (1.12 us at slow) and 0.18 us at 10 um. A start-up path that pulls IREF
+down would have left the small-signal settling of 65 pF on XMref's transconductance, a time
+constant of several microseconds, so the area itself was cut. The cost is mismatch and flicker per
+unit. The `noise` bench at slow_hot reads 4.264 % against 4.236 %, with the DAC's share of the
+variance 0.82 % against 0.25 %. The half unit carries 0.504 of a unit at slow_hot.
+
+With the new units, the same runs read:
+
+| corner | DAC reference within 2 % | offset after the search, code |
+|---|---|---|
+| tt | 0.05 us | -0.30 mV, 33 |
+| slow | 0.08 us | +0.66 mV, 30 |
+| slow_hot | 0.18 us | -0.00 mV, 32 |
+| fast | 0.07 us | +0.20 mV, 37 |
+
+The `trim` bench over ten seeds reads offsets of -1.49 to +0.13, -0.36 to +1.04, +0.12 to +1.21
+and -1.53 to +1.02 mV at tt, slow, slow_hot and fast, and largest steps of 1.66, 1.47, 1.49 and
+1.84 mV (1.51, 1.41, 1.52 and 1.69 mV before), with every step of the three judged transitions
+rising. The untrimmed offset spreads as before (-4.42 to +10.60 mV at slow, against -4.26 to
++10.77 mV), so the pair and not the DAC sets it. The `model` bench at slow, the worst corner for
+the calibrated error, reads 0.444 dB against 0.443 dB. Each figure is from `signoff sim
+signoff/lundet.toml BENCH --corner CORNER` on the extracted core, run before the CI run.
