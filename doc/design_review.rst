@@ -480,4 +480,10 @@ plan and that change, found R06-1 to R06-4 with decks of its own.
      - serious
      - DAC units of 0.3/10 um, a 25th of IREF's gate area.
      - ``startup_dac`` and ``powerup_offset`` rows.
+   * - U2
+     - The pins tables gave VREF as VDD/3, but fbnet's reference arm loads VCM's 20 kohm, so VREF
+       reads 0.361 V at tt.
+     - minor
+     - Both pins tables and the datasheet's Design paragraph give the loaded level.
+     - ``vref_v`` of the model bench at four corners.
 

@@ -595,8 +595,9 @@ drain keeps its headroom at every corner, drives the wider gate of an NMOS sourc
 (3 : 1 by finger count), whose common source (SD) rises with the square of the carrier. A matched
 replica pair without RF (SR), four times the pair on four times its tail, sets the zero, so the
 pair's Vgs cancels over process, supply and temperature. A two-stage Miller amplifier with matched
-`rppd` feedback resistors forms VOUT = VCM + G (SD - SR), with G of about 5.5 to 6, and VCM = VDD/3
-is also driven out as VREF. The SR side of the network is built at a quarter of the SD side's
+`rppd` feedback resistors forms VOUT = VCM + G (SD - SR), with G of about 5.5 to 6. VCM, which is
+also driven out as VREF, comes from a VDD/3 divider behind 20 kohm, and the feedback network's
+reference arm loads it to about 0.30 VDD, not VDD/3. The SR side of the network is built at a quarter of the SD side's
 impedance, as SR's source resistance is a quarter of SD's, so the two gains stay equal at every
 corner.
 
@@ -632,7 +633,7 @@ PINS = """\
 | VSS | supply | ground |
 | RFIN | input | 50 ohm RF input, DC-grounded through the T-coil's resistors |
 | VOUT | output | detector output, VCM at zero input, for a load of 2 pF |
-| VREF | output | VCM (VDD/3) for a pseudo-differential ADC, high-impedance load only |
+| VREF | output | VCM for a pseudo-differential ADC, about 0.30 VDD (0.361 V at tt): VDD/3 behind 20 kohm, loaded by the feedback network; high-impedance load only |
 | CLK | input | search clock, 10 MHz |
 | RST_N | input | low holds the search at code 32 (100000), the rising edge starts it; it may rise 5 us after VDD reaches 1.08 V |
 | TRIM_OVR | input | high makes the DAC take TRIM_IN at once, low returns the search's code |

@@ -138,7 +138,7 @@ VOUT.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | RFIN | input | 50 ohm RF input, DC-grounded through R1 and through L and R2 |
 | VOUT | output | detector output, zero level VCM, loaded by 2 pF |
-| VREF | output | VCM (VDD/3) for a pseudo-differential ADC, high-impedance load only |
+| VREF | output | VCM for a pseudo-differential ADC, about 0.30 VDD (0.361 V at tt): VDD/3 behind 20 kohm, loaded by the feedback network; high-impedance load only |
 | CLK | input | search clock, 10 MHz |
 | RST_N | input | low holds the search at code 100000, the rising edge starts it; it may rise 5 us after VDD reaches 1.08 V |
 | TRIM_OVR | input | high makes the DAC take TRIM_IN at once, during or after a search; low returns the search's code |
