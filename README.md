@@ -222,14 +222,15 @@ VOUT. The model agrees with the whole channel on transistors within 0.111 dB at 
 noise figures are `.noise` estimates, because ngspice's devices are silent in a transient.
 
 At the five crossings of the specification's ranges (`doc/crossings.md`, `make crossings` of
-35679e9, extracted core) every other binding row held (the stretch rows s11_10ghz and
-cal_error_32 missed at some), and the calibrated error read 0.467 to 0.496 dB at four of them and
-0.519 dB at ss, wcs, 1.32 V, -10 C. There T at 1 GHz is highest, because the CS stage's current
-follows VDD - Vgs, and the pair's compression alone gives 0.516 dB, so lower noise cannot reach it.
+1551392, extracted core) every other binding row held (the stretch rows s11_10ghz and
+cal_error_32 missed at some), and the calibrated error read 0.467 to 0.497 dB at four of them and
+0.516 dB at ss, wcs, 1.32 V, -10 C. There T at 1 GHz is highest, because the CS stage's current
+follows VDD - Vgs, and the pair's compression alone gives 0.513 dB, so lower noise cannot reach it.
 XM1's headroom at the instant read 78.5 and 79.1 mV at ff, wcs, 85 C at both supplies against our
-own row of 100 mV. The rise fell to 15.4 mV at ff, bcs, 1.08 V, 85 C, 28 % over its row. The supply
-power, a row stated at tt, was 3.65 mW at ss, 1.32 V, -10 C and 3.94 mW at ff, wcs, 1.32 V, 85 C.
-The crossings ran on 35679e9, whose DAC sources were half as wide as now (`doc/design_notes.md`).
+own row of 100 mV. The rise fell to 15.3 mV at ff, bcs, 1.08 V, 85 C, 28 % over its row. The supply
+power, a row stated at tt, was 3.65 mW at ss, 1.32 V, -10 C and 3.95 mW at ff, wcs, 1.32 V, 85 C.
+The DAC's reference settled 0.18 us after the ramp at most, and the offset after a power-up search
+read -0.10 to +1.07 mV.
 The curve below is the sweep at tt, made by `make demo` of the CI run of d22fa56 (`doc/sweep_tt.png`).
 
 ![VOUT rise against input power at 4 GHz, tt](doc/sweep_tt.png)

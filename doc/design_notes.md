@@ -1474,3 +1474,9 @@ rising. The untrimmed offset spreads as before (-4.42 to +10.60 mV at slow, agai
 +10.77 mV), so the pair and not the DAC sets it. The `model` bench at slow, the worst corner for
 the calibrated error, reads 0.444 dB against 0.443 dB. Each figure is from `signoff sim
 signoff/lundet.toml BENCH --corner CORNER` on the extracted core, run before the CI run.
+
+`make crossings` of 1551392 ran every bench with corners once at each of the five crossings
+(`doc/crossings.md`). The start-up rows read 0.013 to 0.176 us and the power-up offset -0.10 to
++1.07 mV. The calibrated error at ss, wcs, 1.32 V, -10 C reads 0.516 dB (0.513 dB without noise),
+against 0.519 dB before, and the other rows moved by little, the settling least at ss, bcs, 1.08 V,
+-10 C (106 ns against 194 ns). It took 45 minutes on 8 cores.
