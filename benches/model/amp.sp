@@ -5,10 +5,6 @@ lundet model, difference amplifier: output against the pair's open-circuit sourc
 .param v_sr = 0.28
 .param rs_sd = 1.6k
 .param rs_sr = 1.6k
-.csparam sd_low = {v_sd - 1m}
-.csparam sd_high = {v_sd + 1m}
-.csparam sr_low = {v_sr - 1m}
-.csparam sr_high = {v_sr + 1m}
 
 VDD vdd 0 {vdd}
 XFB sd sr inp inn vout vcm 0 fbnet
@@ -18,9 +14,9 @@ XBIAS itail ioa idac vb vcm vdd 0 bias_ref
 CLOAD vout 0 2p
 
 * PAIR AS ITS THEVENIN SOURCE
-VSD sd_open 0 {v_sd}
+VSD sd_open 0 dc {v_sd} ac 0
 RSD sd_open sd {rs_sd}
-VSR sr_open 0 {v_sr}
+VSR sr_open 0 dc {v_sr} ac 0
 RSR sr_open sr {rs_sr}
 
 * CODE 100000, SEARCH DONE
@@ -44,14 +40,20 @@ XWOUT vout 0 cparasitic c=20f
 XWREF vcm 0 cparasitic c=20f
 
 .control
-* Each source steps 1 mV either side of its operating value, and the slope is the gain
-dc VSD $&sd_low $&sd_high 1m
-let gain_sd = (v(vout)[2] - v(vout)[0])/2m
-let vout_mid = v(vout)[1]
+* Each gain is the small-signal slope at the operating point, taken at 1 Hz where every capacitor
+* is open. A dc sweep 1 mV either side read gain_sd 9.5 % high at fast, where its first point
+* settled 0.9 mV of VOUT away from an op at the same input.
+op
+let vout_mid = v(vout)
 echo "op_vout = $&vout_mid"
+alter VSD acmag = 1
+ac lin 1 1 1
+let gain_sd = real(v(vout))
 echo "gain_sd = $&gain_sd"
-dc VSR $&sr_low $&sr_high 1m
-let gain_sr = (v(vout)[2] - v(vout)[0])/2m
+alter VSD acmag = 0
+alter VSR acmag = 1
+ac lin 1 1 1
+let gain_sr = real(v(vout))
 echo "gain_sr = $&gain_sr"
 .endc
 .end

@@ -1480,3 +1480,14 @@ signoff/lundet.toml BENCH --corner CORNER` on the extracted core, run before the
 +1.07 mV. The calibrated error at ss, wcs, 1.32 V, -10 C reads 0.516 dB (0.513 dB without noise),
 against 0.519 dB before, and the other rows moved by little, the settling least at ss, bcs, 1.08 V,
 -10 C (106 ns against 194 ns). It took 45 minutes on 8 cores.
+
+## Model bench: the difference amplifier's gain from a dc sweep
+
+The first CI run after the DAC change failed `gain_balance` (8.3 %) and `model_match` (0.517 dB)
+at fast. `amp.sp` took each gain from a dc sweep 1 mV either side of the operating point, and at
+fast the sweep's first point settled 0.9 mV of VOUT away from an op at the same input, so gain_sd
+read 5.856 against 5.346. The old DAC in the same deck read 5.346, and two ops 2 mV apart read
+5.34 with either DAC, so the fault was the measurement. The deck now takes both gains as the
+small-signal slope at the operating point, from an ac analysis at 1 Hz: 5.3457 and -5.3680 at fast
+(`signoff sim signoff/lundet.toml model --corner fast`), which gives gain_balance 0.416 %,
+model_match 0.125 dB and cal_error 0.369 dB there.
