@@ -651,9 +651,10 @@ The bias and the DAC's reference settle within 0.2 us of the end of a 10 us supp
 may rise 5 us after VDD reaches the bottom of its range (1.08 V). The `powerup` bench ramps VDD from
 0 V over 10 us and releases RST_N at that time at every corner. The search starts on the rising edge
 of RST_N. It waits 32 clock cycles, then decides one bit every nine cycles from the top bit down, and
-raises CAL_DONE 86 cycles after RST_N was released. RF must be off while it runs. The search truncates, so CAL_DONE also removes a half-unit source from the DAC,
-which centres the residual offset within half a step. While TRIM_OVR is high the DAC takes
-TRIM_IN[5:0] directly, during or after a search, and TRIM_OUT follows it.
+raises CAL_DONE 86 cycles after RST_N was released. RF must be off while it runs. The search
+truncates, so CAL_DONE also removes a half-unit source from the DAC, which centres the residual
+offset within half a step. While TRIM_OVR is high the DAC takes TRIM_IN[5:0] directly, during or
+after a search, and TRIM_OUT follows it.
 
 A search that ends at code 0 or 63 means that the raw offset was at or beyond an end of the trim
 range (about 32 steps either side of VREF), and the residual is then not bounded by the step.

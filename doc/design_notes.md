@@ -1491,3 +1491,16 @@ read 5.856 against 5.346. The old DAC in the same deck read 5.346, and two ops 2
 small-signal slope at the operating point, from an ac analysis at 1 Hz: 5.3457 and -5.3680 at fast
 (`signoff sim signoff/lundet.toml model --corner fast`), which gives gain_balance 0.416 %,
 model_match 0.125 dB and cal_error 0.369 dB there.
+
+## CI: the run of 1c303f0
+
+`bash .ci/run` on a clone of 1c303f0 in an empty folder with an empty HOME exited 0 in 3799 s and
+313 CPU-minutes (311m41s user, 1m44s system) on 8 cores, with nothing else running: SIGNOFF PASS
+on both configurations, the spec check 1844 s and the planted faults 1354 s, then `make demo`. The
+run of d22fa56 took 2157 s and 163 CPU-minutes. Of the difference, the `powerup` bench adds about
+9 CPU-minutes and the whole-channel `startup` bench less than one. The rest is not from the DAC:
+the same benches with the old and the new DAC, run one after the other today, took 162 and 162 s
+(`rise` at tt), 93 and 98 CPU-s (`trim` at tt, two seeds) and 477 and 474 s (`channel` at tt). The
+channel bench took 515 to 535 s a corner in this CI run. We did not rerun d22fa56 today, so the
+machine's own speed is not measured, and `make crossings` took 45 minutes against about 25 before.
+By CPU the run comes to about 157 minutes on 2 cores, over the 120 minutes that CI must hold.
