@@ -1499,7 +1499,7 @@ model_match 0.125 dB and cal_error 0.369 dB there.
 on both configurations, the spec check 1844 s and the planted faults 1354 s, then `make demo`. The
 run of d22fa56 took 2157 s and 163 CPU-minutes. Of the difference, the `powerup` bench adds about
 9 CPU-minutes and the whole-channel `startup` bench less than one. The rest is not from the DAC:
-the same benches with the old and the new DAC, run one after the other today, took 162 and 162 s
+the same benches with the old and the new DAC, run side by side today, took 162 and 162 s
 (`rise` at tt), 93 and 98 CPU-s (`trim` at tt, two seeds) and 477 and 474 s (`channel` at tt). The
 channel bench took 515 to 535 s a corner in this CI run. We did not rerun d22fa56 today, so the
 machine's own speed is not measured, and `make crossings` took 45 minutes against about 25 before.
