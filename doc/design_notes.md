@@ -1487,7 +1487,9 @@ The first CI run after the DAC change failed `gain_balance` (8.3 %) and `model_m
 at fast. `amp.sp` took each gain from a dc sweep 1 mV either side of the operating point, and at
 fast the sweep's first point settled 0.9 mV of VOUT away from an op at the same input, so gain_sd
 read 5.856 against 5.346. The old DAC in the same deck read 5.346, and two ops 2 mV apart read
-5.34 with either DAC, so the fault was the measurement. The deck now takes both gains as the
+5.34 with either DAC, so the fault was the measurement. The sweep's point also put VCM, which
+sits on a resistive divider, 0.66 mV away from the op's, and why the sweep converged there was not
+found. The deck now takes both gains as the
 small-signal slope at the operating point, from an ac analysis at 1 Hz: 5.3457 and -5.3680 at fast
 (`signoff sim signoff/lundet.toml model --corner fast`), which gives gain_balance 0.416 %,
 model_match 0.125 dB and cal_error 0.369 dB there.
