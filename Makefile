@@ -39,7 +39,7 @@ build/.setup: pyproject.toml
 	@touch $@
 
 # TESTS AS CI RUNS THEM
-pytest: setup all
+pytest: setup all layout
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF RUNS

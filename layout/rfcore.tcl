@@ -413,6 +413,20 @@ set itail_x [expr {$tail_end + $pitch}]
 dict for {net y} $tracks {track [expr {$vss_x - 0.3}] [expr {$itail_x + 0.3}] $y}
 ptap [expr {$tail_x - 0.9}] [expr {$tail_end + 0.3}] [dict get $tracks VSS]
 stack 1 3 [expr {$tail_x - 0.6}] [dict get $tracks VSS] 0.3
+
+# A second substrate tie runs under the VSS_GATE track over the gates, because the units are
+# 24 um tall and LU.b allows 20 um from any part of N+Activ to a tie. It meets the track in
+# every gap between units, and the capacitors' VSS plane on metal5 in each gap that is under
+# the plane and clear of the pair's straps.
+set tie_y [dict get $tracks VSS_GATE]
+ptap [expr {$tail_x - 0.9}] [expr {$tail_end + 0.3}] $tie_y
+for {set k 1} {$k < [llength $row]} {incr k} {
+    set x [expr {$tail_x + $k * $tail_pitch - $gap / 2.0}]
+    set top 5
+    if {$x > $csr_x2 - 1.0} {set top 3}
+    foreach net $right {if {abs($x - $strap_x($net)) < 1.5} {set top 3}}
+    stack 1 $top $x $tie_y 0.3
+}
 strap $itail_x [expr {[dict get $tracks ITAIL] - 0.2}] [expr {[dict get $tracks ITAIL_GATE] + 0.2}]
 cut 3 $itail_x [dict get $tracks ITAIL]
 cut 3 $itail_x [dict get $tracks ITAIL_GATE]

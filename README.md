@@ -71,7 +71,14 @@ bias's twelve. The supply decoupling capacitor CVDD (3.1 pF) and the hold capaci
 tail row, and their bottom plates form one Metal5 plane joined to the bus. The detector pair and its
 replica share one common-centroid array of twenty two-finger units between dummies, in four rows of
 five beside RG so that G1's track stays short, and the twenty-one tail units stand in one row with
-their diode in the middle.
+their diode in the middle. The tail units are 24 um tall, so the row has a substrate tie along
+each end: the lower one on the VSS track, the upper one under the VSS_GATE track over the gates,
+joined to that track in every gap between units and to the capacitors' Metal5 VSS plane where it
+lies under it. Every part of N+Activ outside NWell lies within 14.08 um of a tie, against the 20 um
+of the kit's rule LU.b (`python3 -m lundet.latchup build/gds/rfcore.gds`). The kit's deck, which
+`signoff` runs, judges LU.b on each Activ polygon whole and passes one that a tie's reach touches
+anywhere, so the Python tests measure every part (`tests/test_latchup.py`), on the drawn core and on
+a copy drawn with the upper tie left out (`tests/faults/tail_tie_missing.patch`), which must fail.
 
 Extraction gives capacitance only, so the resistance of each RF current loop is counted by hand
 from the kit's typical figures (`doc/design_notes.md`). XM1's sources reach the VSS pin through
@@ -248,7 +255,7 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
 
 - `make demo` runs the channel at tt: power-up, the offset search, then a power sweep at 4 GHz. It
   prints a table and writes `build/demo/table.md` and `build/demo/sweep_tt.png`.
-- `make test` runs the tests as CI does: the Python tests, then `signoff run` on each configuration
+- `make test` runs the tests as CI does: the Python tests (after `make layout`), then `signoff run` on each configuration
   in `signoff/`. `.ci/run` calls it and then `make demo`, and prints `signoff/pending` and its own
   wall and CPU time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
@@ -266,13 +273,16 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   `build/signoff/lundet` and `build/signoff/lundet_core`, copying signoff's own statuses and
   figures. `make signoff` records the commit of each run beside it (`build/signoff/NAME.commit`),
   and the datasheet names that run. It is not part of `make test`.
+- `python3 -m lundet.latchup build/gds/rfcore.gds` prints how far the farthest part of N+Activ
+  outside NWell lies from a substrate tie, lists every part beyond LU.b's 20 um, and exits 1 if
+  there is one.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at
 the corners and over mismatch. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45
 with XSPICE and `d_cosim`, Icarus Verilog 13, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3.11
-with numpy, scikit-rf, pytest and matplotlib.
+with numpy, scikit-rf, klayout, pytest and matplotlib.
 
 ## Files
 
@@ -284,7 +294,7 @@ with numpy, scikit-rf, pytest and matplotlib.
 | `tb/` | `sar_trim_tb.sv` (self-checking testbench of the search), `channel_model.sv` (behavioural DAC, output and comparator), `sar_trim_reset_tb.sv` (reset test), `run.sh` (compiles and runs both) |
 | `layout/` | `rfcore.tcl` (the drawn core), `extblock.py` (adds EXTBlock over the rppd resistors), `picture.py` |
 | `benches/` | ngspice decks for the sign-off benches, the model's block runs in `benches/model/`, and `sar_logic.inc`, the logic's co-simulation wrapper |
-| `lundet/` | `model.py` (the channel model and its calibration), `modelbench.py` and `blockruns.py` (the model bench), `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py`, `datasheet.py` (the datasheet) |
+| `lundet/` | `model.py` (the channel model and its calibration), `modelbench.py` and `blockruns.py` (the model bench), `tcoil.py` (T-coil sizing), `s11.py` (S11 through scikit-rf), `latchup.py` (each part of N+Activ's distance to a substrate tie), `noise.py` (noise contributors), `crossings.py` (the crossings table), `demo.py`, `datasheet.py` (the datasheet) |
 | `signoff/` | `lundet.toml` (kind models, every locked row), `lundet_core.toml` (the RF core), `pending` |
 | `crossings/` | `lundet.toml`, the sign-off configuration with the two corners of passives against transistors, for `make crossings` |
 | `tests/` | Python tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |

@@ -1506,3 +1506,25 @@ the same benches with the old and the new DAC, run side by side today, took 162 
 channel bench took 515 to 535 s a corner in this CI run. We did not rerun d22fa56 today, so the
 machine's own speed is not measured, and `make crossings` took 45 minutes against about 25 before.
 By CPU the run comes to about 157 minutes on 2 cores, over the 120 minutes that CI must hold.
+
+## Layout: the tail row's substrate ties
+
+The kit's rule LU.b allows at most 20 um from any part of N+Activ outside NWell to a substrate tie.
+The tail units are 24 um tall, so a tie along their lower ends alone leaves their upper 3 to 7 um
+out of reach wherever the tie under XM1's VSS bus is too far, which is for the seventeen units
+from x = 46 um rightwards. The row therefore has a second tie under the VSS_GATE track over the gates, joined to that
+track in each of the 22 gaps between units and, in the gaps under the capacitors' Metal5 VSS plane
+and 1.5 um or more from the pair's straps, on up to that plane. `python3 -m lundet.latchup` reads
+the farthest part of N+Activ at 14.08 um from a tie, halfway up the tail units; the same command on
+a drawing without the upper tie lists 17 parts of the tail units beyond 20 um, up to 26.67 um.
+
+The kit's deck, which `signoff` runs, tests LU.b as Activ polygons that no tie's 20 um reach
+touches, so a tall unit passes there as soon as its lower end is in reach. `lundet/latchup.py`
+takes the rule per part: each tie's reach is a 64-sided polygon inside the 20 um circle, and what
+is left of N+Activ outside every reach is a miss. `tests/test_latchup.py` runs it on the drawn core
+and on a copy drawn with the upper tie left out, which must fail.
+
+`signoff extract signoff/lundet_core.toml rfcore` on the drawings with and without the upper tie
+gives the same capacitance on D (28.08 fF), G1 (18.81 fF), A, B, SD and SR within 0.01 fF; ITAIL
+gains 1.27 fF and VSS 2.52 fF. The `s11` bench at fast and slow_hot reads the tap at 0.4214 and
+0.5790, as before.
