@@ -1514,9 +1514,11 @@ The tail units are 24 um tall, so a tie along their lower ends alone leaves thei
 out of reach wherever the tie under XM1's VSS bus is too far, which is for the seventeen units
 from x = 46 um rightwards. The row therefore has a second tie under the VSS_GATE track over the gates, joined to that
 track in each of the 22 gaps between units and, in the gaps under the capacitors' Metal5 VSS plane
-and 1.5 um or more from the pair's straps, on up to that plane. `python3 -m lundet.latchup` reads
-the farthest part of N+Activ at 14.08 um from a tie, halfway up the tail units; the same command on
-a drawing without the upper tie lists 17 parts of the tail units beyond 20 um, up to 26.67 um.
+and 1.5 um or more from the pair's straps, on up to that plane. `python3 -m lundet.latchup` on the
+drawing of the CI run of 3c33ac1 reads the farthest part of N+Activ at 14.08 um from a tie, halfway
+up the tail units; the same command on a drawing of the same script with the upper tie left out
+(`tests/faults/tail_tie_missing.patch`) lists 17 parts of the tail units beyond 20 um, up to 26.67
+um.
 
 The kit's deck, which `signoff` runs, tests LU.b as Activ polygons that no tie's 20 um reach
 touches, so a tall unit passes there as soon as its lower end is in reach. `lundet/latchup.py`
@@ -1528,3 +1530,14 @@ and on a copy drawn with the upper tie left out, which must fail.
 gives the same capacitance on D (28.08 fF), G1 (18.81 fF), A, B, SD and SR within 0.01 fF; ITAIL
 gains 1.27 fF and VSS 2.52 fF. The `s11` bench at fast and slow_hot reads the tap at 0.4214 and
 0.5790, as before.
+
+## CI: the run of 3c33ac1
+
+`bash .ci/run` on a clone of 3c33ac1 in an empty folder with an empty HOME exited 0 in 1948 s and
+157 CPU-minutes (155m50s user, 1m7s system) on 8 cores, with nothing else running: 196 Python tests
+passed and 3 listed misses xfailed, SIGNOFF PASS on both configurations, the spec check 884 s and
+the planted faults 719 s, then `make demo`. Its benches, corners and sample counts are those of the
+run of 1c303f0 above, which took 3799 s and 313 CPU-minutes a day earlier; the drawn core differs
+only by the tail row's upper tie. The machine's speed on either day was not measured. By CPU the
+run comes to about 78 minutes on 2 cores, under the 120 minutes that CI must hold, and it stays
+over the 30 minutes and about 150 CPU-minutes set for it (`ci-time` in `signoff/pending`).
