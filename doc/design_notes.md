@@ -1512,9 +1512,9 @@ By CPU the run comes to about 157 minutes on 2 cores, over the 120 minutes that 
 The kit's rule LU.b allows at most 20 um from any part of N+Activ outside NWell to a substrate tie.
 The tail units are 24 um tall, so a tie along their lower ends alone leaves their upper 3 to 7 um
 out of reach wherever the tie under XM1's VSS bus is too far, which is for the seventeen units
-from x = 46 um rightwards. The row therefore has a second tie under the VSS_GATE track over the gates, joined to that
-track in each of the 22 gaps between units and, in the gaps under the capacitors' Metal5 VSS plane
-and 1.5 um or more from the pair's straps, on up to that plane. `python3 -m lundet.latchup` on the
+from x = 46 um rightwards. The row therefore has a second tie under the VSS_GATE track over the
+gates, joined to that track in each of the 22 gaps between units and, in the gaps under the
+capacitors' Metal5 VSS plane and 1.5 um or more from the pair's straps, on up to that plane. `python3 -m lundet.latchup` on the
 drawing of the CI run of 3c33ac1 reads the farthest part of N+Activ at 14.08 um from a tie, halfway
 up the tail units; the same command on a drawing of the same script with the upper tie left out
 (`tests/faults/tail_tie_missing.patch`) lists 17 parts of the tail units beyond 20 um, up to 26.67
@@ -1526,10 +1526,11 @@ takes the rule per part: each tie's reach is a 64-sided polygon inside the 20 um
 is left of N+Activ outside every reach is a miss. `tests/test_latchup.py` runs it on the drawn core
 and on a copy drawn with the upper tie left out, which must fail.
 
-`signoff extract signoff/lundet_core.toml rfcore` on the drawings with and without the upper tie
-gives the same capacitance on D (28.08 fF), G1 (18.81 fF), A, B, SD and SR within 0.01 fF; ITAIL
-gains 1.27 fF and VSS 2.52 fF. The `s11` bench at fast and slow_hot reads the tap at 0.4214 and
-0.5790, as before.
+`signoff extract signoff/lundet_core.toml rfcore` on this drawing and on the same script without
+the upper tie and its vias gives the same capacitance on D (28.08 fF), G1 (18.81 fF), A, B, SD and
+SR within 0.01 fF, and 1.27 fF more on ITAIL and 2.52 fF more on VSS with the tie. The `s11` bench
+reads the tap at 0.4214 (fast) and 0.5790 (slow_hot) on both, in the CI runs of 1c303f0 and
+3c33ac1.
 
 ## CI: the run of 3c33ac1
 
