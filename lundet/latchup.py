@@ -7,7 +7,8 @@ written: a tie reaches a disc of the given radius, drawn as a 64-sided polygon i
 circle, and any part of N+Activ outside every tie's reach is a miss.
 
 The layers and derivations are the deck's: N+Activ is Activ outside pSD and nSD's block,
-a tie is Activ in pSD, and PWell is everything outside NWell and the PWell block.
+a tie is Activ in pSD, and PWell is everything outside NWell and the PWell block. The deck also
+cuts DigiSub's edge out of PWell; this check stops on a layout with DigiSub instead.
 """
 
 import argparse
