@@ -13,23 +13,45 @@ ROOT = Path(__file__).resolve().parents[1]
 CORE = ROOT / "build" / "gds" / "rfcore.gds"
 
 
-def write_gds(path, activ=(), psd=(), nwell=(), digisub=()):
-    """A one-cell layout from rectangles given in um."""
+def write_gds(path, devices=(), ties=(), nwell=(), digisub=()):
+    """A one-cell layout from rectangles given in um: devices are N+Activ, and each tie is a dict
+    from tie()."""
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell("case")
-    for layer, boxes in ((latchup.ACTIV, activ), (latchup.PSD, psd), (latchup.NWELL, nwell),
-                         (latchup.DIGISUB, digisub)):
-        index = layout.layer(*layer)
-        for box in boxes:
-            cell.shapes(index).insert(db.DBox(*box))
+
+    def draw(layer, box):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+
+    for box in devices:
+        draw(latchup.ACTIV, box)
+    for box in nwell:
+        draw(latchup.NWELL, box)
+    for box in digisub:
+        draw(latchup.DIGISUB, box)
+    for parts in ties:
+        for layer in ("activ", "psd", "cont", "metal1"):
+            if parts.get(layer):
+                draw({"activ": latchup.ACTIV, "psd": latchup.PSD, "cont": latchup.CONT,
+                      "metal1": latchup.METALS[0]}[layer], parts[layer])
+        if parts.get("label"):
+            x1, y1, x2, y2 = parts["metal1"]
+            text = db.DText(parts["label"], db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
+            cell.shapes(layout.layer(latchup.METALS[0][0], latchup.TEXT)).insert(text)
     layout.write(str(path))
     return path
 
 
-def tie(x, y, size=0.3):
-    """Activ and pSD of a tie whose lower left corner of Activ is at (x, y)."""
-    return (x, y, x + size, y + size), (x - 0.07, y - 0.07, x + size + 0.07, y + size + 0.07)
+def tie(x, y, size=0.3, contact=True, label="VSS"):
+    """A tie whose Activ has its lower left corner at (x, y): pSD around it, a contact and
+    Metal1 on it, and a label on the Metal1."""
+    parts = {"activ": (x, y, x + size, y + size),
+             "psd": (x - 0.07, y - 0.07, x + size + 0.07, y + size + 0.07),
+             "metal1": (x, y, x + size, y + size), "label": label}
+    if contact:
+        centre_x, centre_y = x + size / 2, y + size / 2
+        parts["cont"] = (centre_x - 0.08, centre_y - 0.08, centre_x + 0.08, centre_y + 0.08)
+    return parts
 
 
 # THE DRAWN CORE
@@ -42,32 +64,47 @@ def test_core_holds_lu_b():
     assert worst <= latchup.LU_B_UM
 
 
-def test_core_without_the_upper_tail_tie_fails(tmp_path):
-    """The planted fault: the tie over the tail row's gates left out of a copy of the script."""
+def draw_patched(tmp_path, patch_name):
+    """Magic's drawing of a copy of the core's script with a planted fault applied."""
     for tool in ("magic", "patch"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
     assert rc.is_file(), f"{rc} is missing"
     (tmp_path / "layout").mkdir()
     shutil.copy(ROOT / "layout" / "rfcore.tcl", tmp_path / "layout")
-    patch = ROOT / "tests" / "faults" / "tail_tie_missing.patch"
+    patch = ROOT / "tests" / "faults" / patch_name
     subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=tmp_path, check=True)
     (tmp_path / "gds").mkdir()
     result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "../layout/rfcore.tcl"],
                             cwd=tmp_path / "gds", stdin=subprocess.DEVNULL, capture_output=True, text=True)
     gds = tmp_path / "gds" / "rfcore.gds"
     assert result.returncode == 0 and gds.is_file(), result.stdout[-2000:] + result.stderr[-2000:]
+    return gds
+
+
+def test_core_without_the_upper_tail_tie_fails(tmp_path):
+    """The planted fault: the tie over the tail row's gates left out of a copy of the script."""
+    gds = draw_patched(tmp_path, "tail_tie_missing.patch")
     name, worst, misses = latchup.measure(gds)
     assert worst > latchup.LU_B_UM
     assert misses, "the tail row's upper ends should be out of a tie's reach"
     assert all(box[1] > 15.0 for box in misses), misses
 
 
+def test_core_with_the_upper_tail_tie_floating_fails(tmp_path):
+    """The planted fault: the vias that join the upper tie to VSS left out, so it floats on its
+    own Metal1."""
+    gds = draw_patched(tmp_path, "tail_tie_floating.patch")
+    name, worst, misses = latchup.measure(gds)
+    assert worst > latchup.LU_B_UM
+    assert misses, "a floating tie should not count"
+    assert all(box[1] > 15.0 for box in misses), misses
+
+
 # THE MEASUREMENT ON WRITTEN CASES
 
 def test_tall_device_with_one_tie_misses_its_far_end(tmp_path):
-    activ, psd = tie(0.0, 0.0, 1.0)
-    gds = write_gds(tmp_path / "tall.gds", activ=[activ, (0.0, 2.0, 5.0, 26.0)], psd=[psd])
+    gds = write_gds(tmp_path / "tall.gds", devices=[(0.0, 2.0, 5.0, 26.0)], ties=[tie(0.0, 0.0, 1.0)])
     name, worst, misses = latchup.measure(gds)
     assert worst == pytest.approx((4.0 ** 2 + 25.0 ** 2) ** 0.5, abs=0.05)
     assert len(misses) == 1
@@ -80,32 +117,43 @@ def test_tall_device_with_one_tie_misses_its_far_end(tmp_path):
 def test_reach_is_round(tmp_path, offset, passes):
     """A small device off a tie's corner on the diagonal, its far corner 19.80 um away or 20.51 um,
     both within 20 um along each axis."""
-    activ, psd = tie(-0.3, -0.3)
-    gds = write_gds(tmp_path / "corner.gds", activ=[activ, (offset, offset, offset + 0.2, offset + 0.2)],
-                    psd=[psd])
+    gds = write_gds(tmp_path / "corner.gds", devices=[(offset, offset, offset + 0.2, offset + 0.2)],
+                    ties=[tie(-0.3, -0.3)])
     name, worst, misses = latchup.measure(gds)
     assert worst == pytest.approx((2 * (offset + 0.2) ** 2) ** 0.5, abs=0.05)
     assert (misses == []) is passes
 
 
 def test_nwell_activ_is_not_counted(tmp_path):
-    activ, psd = tie(0.0, 0.0)
     far = (0.0, 40.0, 2.0, 42.0)
-    gds = write_gds(tmp_path / "nwell.gds", activ=[activ, far, (0.0, 5.0, 2.0, 7.0)], psd=[psd],
+    gds = write_gds(tmp_path / "nwell.gds", devices=[far, (0.0, 5.0, 2.0, 7.0)], ties=[tie(0.0, 0.0)],
                     nwell=[(-1.0, 39.0, 3.0, 43.0)])
     name, worst, misses = latchup.measure(gds)
     assert misses == []
     assert worst < 8.0
 
 
-@pytest.mark.parametrize("case", ["no tie", "digisub", "no activ"])
+def test_only_ties_joined_to_vss_count(tmp_path):
+    """Near the device, a tie with no contact and a tie labelled VDD; the tie on VSS is 30 um off."""
+    device = (0.0, 30.0, 2.0, 32.0)
+    ties = [tie(0.0, 0.0), tie(0.0, 27.0, contact=False), tie(1.0, 27.0, label="VDD")]
+    gds = write_gds(tmp_path / "floating.gds", devices=[device], ties=ties)
+    name, worst, misses = latchup.measure(gds)
+    assert worst > 30.0
+    assert len(misses) == 1
+    name, worst, misses = latchup.measure(gds, ground="VDD")
+    assert worst < 5.0 and misses == []
+
+
+@pytest.mark.parametrize("case", ["no tie", "no tie on VSS", "no label", "digisub", "no activ"])
 def test_layouts_it_cannot_judge_fail(tmp_path, case):
-    activ, psd = tie(0.0, 0.0)
     device = (0.0, 5.0, 2.0, 7.0)
     boxes = {
-        "no tie": dict(activ=[device]),
-        "digisub": dict(activ=[activ, device], psd=[psd], digisub=[(-5.0, -5.0, 10.0, 10.0)]),
-        "no activ": dict(psd=[psd]),
+        "no tie": dict(devices=[device], ties=[dict(metal1=(0.0, 0.0, 0.3, 0.3), label="VSS")]),
+        "no tie on VSS": dict(devices=[device], ties=[tie(0.0, 0.0, label="VDD")]),
+        "no label": dict(devices=[device], ties=[tie(0.0, 0.0, label=None)]),
+        "digisub": dict(devices=[device], ties=[tie(0.0, 0.0)], digisub=[(-5.0, -5.0, 10.0, 10.0)]),
+        "no activ": dict(ties=[dict(psd=(0.0, 0.0, 1.0, 1.0), metal1=(0.0, 0.0, 1.0, 1.0), label="VSS")]),
     }[case]
     gds = write_gds(tmp_path / "case.gds", **boxes)
     with pytest.raises(latchup.LatchupError):
@@ -113,8 +161,7 @@ def test_layouts_it_cannot_judge_fail(tmp_path, case):
 
 
 def test_command_exit_status(tmp_path):
-    activ, psd = tie(0.0, 0.0, 1.0)
-    gds = write_gds(tmp_path / "tall.gds", activ=[activ, (0.0, 2.0, 5.0, 26.0)], psd=[psd])
+    gds = write_gds(tmp_path / "tall.gds", devices=[(0.0, 2.0, 5.0, 26.0)], ties=[tie(0.0, 0.0, 1.0)])
     result = subprocess.run([sys.executable, "-m", "lundet.latchup", str(gds)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 1

@@ -78,8 +78,10 @@ lies under it. Every part of N+Activ outside NWell lies within 14.08 um of a tie
 of the kit's rule LU.b (`python3 -m lundet.latchup build/gds/rfcore.gds` on the drawing of the CI
 run of 3c33ac1 named under Results). The kit's deck, which
 `signoff` runs, judges LU.b on each Activ polygon whole and passes one that a tie's reach touches
-anywhere, so the Python tests measure every part (`tests/test_latchup.py`), on the drawn core and on
-a copy drawn with the upper tie left out (`tests/faults/tail_tie_missing.patch`), which must fail.
+anywhere, so the Python tests measure every part (`tests/test_latchup.py`), counting a tie only
+where contacts and metal join it to the VSS pin. They run on the drawn core and on two copies that
+must fail: one drawn with the upper tie left out (`tests/faults/tail_tie_missing.patch`) and one
+with the vias that join it to VSS left out (`tests/faults/tail_tie_floating.patch`).
 
 Extraction gives capacitance only, so the resistance of each RF current loop is counted by hand
 from the kit's typical figures (`doc/design_notes.md`). XM1's sources reach the VSS pin through
@@ -256,8 +258,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
 
 - `make demo` runs the channel at tt: power-up, the offset search, then a power sweep at 4 GHz. It
   prints a table and writes `build/demo/table.md` and `build/demo/sweep_tt.png`.
-- `make test` runs the tests as CI does: the Python tests (after `make layout`), then `signoff run` on each configuration
-  in `signoff/`. `.ci/run` calls it and then `make demo`, and prints `signoff/pending` and its own
+- `make test` runs the tests as CI does: the Python tests (after `make layout`), then `signoff run`
+  on each configuration in `signoff/`. `.ci/run` calls it and then `make demo`, and prints `signoff/pending` and its own
   wall and CPU time.
 - `make layout` draws the RF core in Magic and writes `build/gds/rfcore.gds`, and `make picture`
   renders it to `doc/rfcore_layout.png`. `make signoff` and `make test` draw it first.
@@ -275,8 +277,8 @@ needs (`pip install -e ".[test,plot]"`) and builds the logic with `make`.
   figures. `make signoff` records the commit of each run beside it (`build/signoff/NAME.commit`),
   and the datasheet names that run. It is not part of `make test`.
 - `python3 -m lundet.latchup build/gds/rfcore.gds` prints how far the farthest part of N+Activ
-  outside NWell lies from a substrate tie, lists every part beyond LU.b's 20 um, and exits 1 if
-  there is one.
+  outside NWell lies from a substrate tie joined by metal to VSS, lists every part beyond LU.b's
+  20 um, and exits 1 if there is one.
 - `python3 -m lundet.tcoil` sizes the quasi T-coil and prints the values the cells use.
 
 The project needs the sign-off command `signoff`, which judges every row of the specification at

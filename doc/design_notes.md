@@ -1523,8 +1523,11 @@ um.
 The kit's deck, which `signoff` runs, tests LU.b as Activ polygons that no tie's 20 um reach
 touches, so a tall unit passes there as soon as its lower end is in reach. `lundet/latchup.py`
 takes the rule per part: each tie's reach is a 64-sided polygon inside the 20 um circle, and what
-is left of N+Activ outside every reach is a miss. `tests/test_latchup.py` runs it on the drawn core
-and on a copy drawn with the upper tie left out, which must fail.
+is left of N+Activ outside every reach is a miss. A tie counts only where contacts and metal join
+it to the net of the top cell's VSS label, so one left floating on its own Metal1 is no tie.
+`tests/test_latchup.py` runs it on the drawn core and on two copies that must fail, with the upper
+tie left out and with its vias left out; both give the same 17 parts beyond 20 um as the drawing
+without the tie.
 
 `signoff extract signoff/lundet_core.toml rfcore` on this drawing and on the same script without
 the upper tie and its vias gives the same capacitance on D (28.08 fF), G1 (18.81 fF), A, B, SD and
