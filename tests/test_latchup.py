@@ -82,22 +82,15 @@ def draw_patched(tmp_path, patch_name):
     return gds
 
 
-def test_core_without_the_upper_tail_tie_fails(tmp_path):
-    """The planted fault: the tie over the tail row's gates left out of a copy of the script."""
-    gds = draw_patched(tmp_path, "tail_tie_missing.patch")
+@pytest.mark.parametrize("patch_name", ["tail_tie_missing.patch", "tail_tie_floating.patch"],
+                         ids=["tie left out", "tie's vias left out"])
+def test_core_with_a_planted_tie_fault_fails(tmp_path, patch_name):
+    """The planted faults: the tie over the tail row's gates left out of a copy of the script, or
+    its vias left out so that it floats on its own Metal1."""
+    gds = draw_patched(tmp_path, patch_name)
     name, worst, misses = latchup.measure(gds)
     assert worst > latchup.LU_B_UM
-    assert misses, "the tail row's upper ends should be out of a tie's reach"
-    assert all(box[1] > 15.0 for box in misses), misses
-
-
-def test_core_with_the_upper_tail_tie_floating_fails(tmp_path):
-    """The planted fault: the vias that join the upper tie to VSS left out, so it floats on its
-    own Metal1."""
-    gds = draw_patched(tmp_path, "tail_tie_floating.patch")
-    name, worst, misses = latchup.measure(gds)
-    assert worst > latchup.LU_B_UM
-    assert misses, "a floating tie should not count"
+    assert misses, "the tail row's upper ends should be out of a grounded tie's reach"
     assert all(box[1] > 15.0 for box in misses), misses
 
 
